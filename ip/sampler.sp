@@ -1,0 +1,57 @@
+* sampler: bottom-plate sampling switches of one CDAC side (TRK high = track).
+* One bootstrap drives an NMOS at each of the ten main bottom plates, each sized with its capacitor
+* (0.0315 um per unit: about 0.22 kOhm * 1.1 pF = 0.24 ns for the MSB at ss; the smallest plates use the
+* minimum width and are faster).
+* Over-voltage protection (design reviews DR7 and the second case): the boosted gate G stays at 0 for a
+* delay after TRK rises (about 1.3 ns at ff, 1.8 ns at ss, from a chain of delay cells) while an auxiliary transmission
+* gate per plate (gate at VDD/0, never above VDD) pulls every plate towards VIN; only then does BST boost G
+* to VIN + about 0.88*VDD, so G - plate stays below VDD. The auxiliary gates stay on during tracking.
+* Hold (TRK low): G = 0, aux NMOS gate 0, aux PMOS gate VDD: off for VIN in 0..1.05 V, plates in 0..VREF.
+.subckt sampler VIN TRK B9 B8 B7 B6 B5 B4 B3 B2 B1 BD VDD VSS
+* TRK buffers for the aux gates (about 12 um of gate)
+XI1 TRKB TRK VDD VSS sg13g2_inv_4
+XI2 TRKP TRKB VDD VSS sg13g2_inv_4
+* boost delay: four delay cells (about 1.3 ns at ff, 1.8 ns at ss) and BST = TRK & TD4 (falls with TRK)
+XD1 TD1 TRK VDD VSS sg13g2_dlygate4sd3_1
+XD2 TD2 TD1 VDD VSS sg13g2_dlygate4sd3_1
+XD3 TD3 TD2 VDD VSS sg13g2_dlygate4sd3_1
+XD4 TD4 TD3 VDD VSS sg13g2_dlygate4sd3_1
+XAB BST TRK TD4 VDD VSS sg13g2_and2_2
+* PRE = TRK & TD3: G is held at 0 until one delay cell before the boost, so the discharge has let go
+* of G before BST starts the boost; PRE and BST both fall with TRK
+XAP PRE TRK TD3 VDD VSS sg13g2_and2_1
+XBS VIN PRE BST G GD VDD VSS bootstrap cbw=16 k=1
+* main switches: NMOS, gate G, 0.0315 um per unit, min 0.15 um
+XS9 B9 G VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u
+XS8 B8 G VIN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+XS7 B7 G VIN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
+XS6 B6 G VIN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
+XS5 B5 G VIN VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.13p as=0.13p pd=1.5u ps=1.5u
+XS4 B4 G VIN VSS sg13_lv_nmos w=0.25u l=0.13u ad=0.07p as=0.07p pd=1.1u ps=1.1u
+XS3 B3 G VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XS2 B2 G VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XS1 B1 G VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XSD BD G VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+* aux transmission gates: NMOS half, PMOS equal to the main width (min 0.15/0.3 um); they bring the
+* plates within about 0.1 V of VIN before the boost (time constant below 1 ns at ff for the MSB)
+XA9N B9 TRKP VIN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+XA9P B9 TRKB VIN VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u
+XA8N B8 TRKP VIN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
+XA8P B8 TRKB VIN VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+XA7N B7 TRKP VIN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
+XA7P B7 TRKB VIN VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
+XA6N B6 TRKP VIN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XA6P B6 TRKB VIN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
+XA5N B5 TRKP VIN VSS sg13_lv_nmos w=0.25u l=0.13u ad=0.07p as=0.07p pd=1.1u ps=1.1u
+XA5P B5 TRKB VIN VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.13p as=0.13p pd=1.5u ps=1.5u
+XA4N B4 TRKP VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XA4P B4 TRKB VIN VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XA3N B3 TRKP VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XA3P B3 TRKB VIN VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XA2N B2 TRKP VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XA2P B2 TRKB VIN VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XA1N B1 TRKP VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XA1P B1 TRKB VIN VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XADN BD TRKP VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XADP BD TRKB VIN VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+.ends sampler
