@@ -1,7 +1,9 @@
 # Leotrim ADC: build and test entry points.
 #   make sequencer   Verilator model of the calibration sequencer for ngspice's d_cosim:
 #                    build/rtl/cal_sequencer.so (out-of-tree, never committed)
-#   make test        Python model, sine fit and RTL tests
+#   make test        the tests: pytest, then signoff run signoff/leotrim.toml, then the pending list
+#   make convert     the main job: the whole ADC at typical (calibration, 32 conversions of the sine),
+#                    printing the calibration codes, the 32 codes and code_err_lsb
 
 PYTHON  ?= python3
 NGSPICE ?= ngspice
@@ -12,7 +14,7 @@ RTL_SEQ := rtl/cal_sequencer.sv
 # PREFIX/bin/ngspice -> PREFIX/share/ngspice/scripts/src.
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
 
-.PHONY: all sequencer test clean-rtl
+.PHONY: all sequencer test convert clean-rtl
 all: sequencer
 
 sequencer: $(BUILD)/cal_sequencer.so
@@ -39,8 +41,18 @@ $(BUILD)/cal_sequencer.so: $(RTL_SEQ) Makefile
 	@test -f $@ || { echo "vlnggen made no $@"; exit 1; }
 	@echo "built $@"
 
-test:
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+
+test: sequencer
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/leotrim.toml -j $(JOBS)
+	@echo "---- signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+convert: sequencer
+	$(SIGNOFF) sim signoff/leotrim-whole.toml adc_convert --corner tt_1p20V_27C --out build/convert
+	@grep -h -E "^CALSEQ|^codes =|^code_err_lsb|^power_uw|^cal_done_ns|^cal_err" build/convert/spec/adc_convert/tt_1p20V_27C/run.log
 
 clean-rtl:
 	rm -rf $(BUILD)

@@ -17,7 +17,7 @@ from model.sinefit import code_err_lsb  # noqa: E402
 
 NAMES = ["drdy"] + [f"d{b}" for b in range(9, -1, -1)] + ["cal_done", "cal_err", "i_vdd", "i_vref", "i_vcm", "clk"]
 N_CODES = 32
-CYCLES_PER_SAMPLE = 31 / 64
+CYCLES_PER_RECORD = 32 * 31 / 64   # 15.5 cycles of the 31/64 fs sine in 32 samples
 
 
 def fail(msg: str) -> None:
@@ -63,7 +63,7 @@ def main() -> None:
         codes.append(sum(bit << (9 - i) for i, bit in enumerate(bits)))
     codes = np.array(codes)
     print("codes = " + " ".join(str(c) for c in codes))
-    err = code_err_lsb(codes, CYCLES_PER_SAMPLE, N_CODES)
+    err = code_err_lsb(codes, CYCLES_PER_RECORD, N_CODES)
     print(f"code_err_lsb = {err:.3f}")
     # power over the 32 conversion periods that end with the 32 codes
     t0 = t[rises[0]]

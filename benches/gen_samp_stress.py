@@ -22,7 +22,7 @@ T_TSW = 4.2      # TOPSW rises
 T_TRK = 5.0      # TRK rises 0.8 ns after TOPSW; VIN steps here with a 1 ns edge (bench rules)
 T_TSWF = 29.8    # TOPSW falls (sampling edge)
 T_TRKF = 30.0    # TRK falls 0.2 ns later
-T_MID = 30.2     # the plates go to VCM 0.2 ns after that
+T_MID = 30.4     # the plates go to VCM 0.4 ns after that (the SAR loop's CONVDD delay cell)
 T_STOP = 40.0
 EDGE = 0.05      # logic edge
 VEDGE = 1.0      # VIN edge
@@ -172,7 +172,7 @@ def main() -> None:
                 out += [
                     f"let w = {expr}",
                     "let t = vecmax(w)",
-                    f"if t > {var}",
+                    f"if t gt {var}",
                     f"  let {var} = t",
                     f"  set w_{grp}_{fig} = \"{dev} ({x}, {y})\"",
                     f"  meas tran at_{grp}_{fig} max_at w",
@@ -182,7 +182,7 @@ def main() -> None:
                     f"echo \"samp_worst_{grp}_{fig}: $w_{grp}_{fig} at $&at_{grp}_{fig}_ns ns\""]
     for fig in figs:
         out += [f"let samp_{fig}_max_v = samp_dev_{fig}_max_v",
-                f"if samp_cell_{fig}_max_v > samp_{fig}_max_v",
+                f"if samp_cell_{fig}_max_v gt samp_{fig}_max_v",
                 f"  let samp_{fig}_max_v = samp_cell_{fig}_max_v",
                 "end"]
     out += ["let samp_track_err_mv = 0", "let samp_top_err_mv = 0", "let nok = 0"]
@@ -196,7 +196,7 @@ def main() -> None:
                 "  let nok = nok + 1",
                 "end",
                 f"let t = 1000*abs({n}-s{n})",
-                "if t > samp_track_err_mv",
+                "if t gt samp_track_err_mv",
                 "  let samp_track_err_mv = t",
                 "end",
             ]
@@ -207,7 +207,7 @@ def main() -> None:
             "  let nok = nok + 1",
             "end",
             f"let t = 1000*abs(et{p}-ec{p})",
-            "if t > samp_top_err_mv",
+            "if t gt samp_top_err_mv",
             "  let samp_top_err_mv = t",
             "end",
         ]
@@ -219,6 +219,17 @@ def main() -> None:
         "print samp_vgs_max_v samp_vgd_max_v samp_vds_max_v samp_vgb_max_v samp_fwd_max_v samp_track_err_mv"
         " samp_top_err_mv samp_meas_ok",
         "print " + " ".join(f"samp_{g}_{f}_max_v" for g in ("dev", "cell") for f in figs),
+        "* the project's row: the largest |Vgs|, |Vgd|, |Vds| of any device at any instant, over VDD",
+        "let samp_v_ratio = samp_vgs_max_v",
+        "if samp_vgd_max_v gt samp_v_ratio",
+        "  let samp_v_ratio = samp_vgd_max_v",
+        "end",
+        "if samp_vds_max_v gt samp_v_ratio",
+        "  let samp_v_ratio = samp_vds_max_v",
+        "end",
+        "let vdd_top = vecmax(v(vdd))",
+        "let samp_v_ratio = samp_v_ratio / vdd_top",
+        "print samp_v_ratio",
         ".endc",
         ".end",
     ]

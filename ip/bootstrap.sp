@@ -12,9 +12,27 @@
 *   to 0 first and G follows CTOP down to about VDD (XG stays on CBOT through M5, M8 stays on), so the
 *   cascode never sees G - GD above VDD.
 .subckt bootstrap IN PRE BST G GD VDD VSS params: cbw=16 k=1
-XIBB BSTB BST VDD VSS sg13g2_inv_2
-XDLY BSTD BST VDD VSS sg13g2_dlygate4sd1_1
-XNOR DIS PRE BSTD VDD VSS sg13g2_nor2_1
+* BSTB (Mc1's gate): rises at once when BST falls (MB1, 2 um), falls slowly after BST rises (weak 0.15/0.3-um
+* MB2 into 13.5 fF), so Mc1 holds CBOT at 0 while CTOP first charges G; without it CBOT was pulled to
+* -0.13 V at the start of the boost at ss (G charged from CTOP while M4 was still off)
+XMB1 BSTB BST VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMB2 BSTB BST VSS VSS sg13_lv_nmos w=0.15u l=0.3u ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XCBSTB BSTB VSS cap_cmim w=3u l=3u
+* BSTD (= BSO): rises two gates after BST, falls about 0.15 ns after BST (ND rises slowly through the
+* 0.8-um MD1 into 13.5 fF). Hand-drawn instead of the kit's delay and OR cells, whose internal
+* nodes were kicked 0.1 V beyond the rails.
+XMD1 ND BST VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XMD2 ND BST VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XCND ND VSS cap_cmim w=3u l=3u
+XMD3 BSO ND VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMD4 BSO ND VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XCBSO BSO VSS cap_cmim w=3u l=3u
+* DIS = NOR(PRE, BSO), ratioed: MD8 (2 um, gate PRE) holds DIS near 0 against MD6 (0.5 um) in the
+* pre-phase; no PMOS stack, so no internal node to kick
+XMD6 DIS BSO VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMD7 DIS BSO VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMD8 DIS PRE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XCDIS DIS VSS cap_cmim w=2u l=2u
 * boost capacitor (PLUS = MIM top plate on CTOP); about 8x the gate load so alpha is about 0.88
 XCB CTOP CBOT cap_cmim w={cbw*1u} l={cbw*1u}
 * Mc1: CBOT to VSS in hold
@@ -22,17 +40,19 @@ XMC1 CBOT BSTB VSS VSS sg13_lv_nmos w={k*2u} l=0.13u ad={k*0.58p} as={k*0.58p} p
 * Mc2: charges CTOP to VDD in hold (gate G = 0), off during boost (gate G = CTOP); bulk on CTOP
 XMC2 CTOP G VDD CTOP sg13_lv_pmos w={k*2u} l=0.13u ad={k*0.58p} as={k*0.58p} pd={k*4u+0.58u} ps={k*4u+0.58u}
 * M8: connects CTOP to G during boost (gate XG = CBOT = IN); bulk on CTOP
-XM8 G XG CTOP CTOP sg13_lv_pmos w={k*2u} l=0.13u ad={k*0.58p} as={k*0.58p} pd={k*4u+0.58u} ps={k*4u+0.58u}
-* M9: holds XG at VDD (= CTOP) in hold and pre-phase so M8 is off; gate BST | BSTD keeps it off through
+XM8 G XG CTOP CTOP sg13_lv_pmos w={k*6u} l=0.13u ng=3 ad={k*1.74p} as={k*1.74p} pd={k*12u+0.58u} ps={k*12u+0.58u}
+* M9: holds XG at VDD (= CTOP) in hold and pre-phase so M8 is off; gate BSO = BST | BSTD keeps it off through
 * the boost and one delay cell after, so XG stays on CBOT while CTOP falls
-XOR9 BSO BST BSTD VDD VSS sg13g2_or2_1
 XM9 XG BSO VDD VDD sg13_lv_pmos w={k*0.5u+0.3u} l=0.13u ad={k*0.15p+0.09p} as={k*0.15p+0.09p} pd={k*1u+1.2u} ps={k*1u+1.2u}
 * M7 (gate BST) starts the boost by tying XG to CBOT (= 0 at that instant); M5 (gate G) keeps XG on CBOT
 * once CBOT rises above VDD - Vth
 XM7 XG BST CBOT VSS sg13_lv_nmos w={k*0.5u+0.15u} l=0.13u ad={k*0.15p+0.05p} as={k*0.15p+0.05p} pd={k*1u+0.9u} ps={k*1u+0.9u}
 XM5 XG G CBOT VSS sg13_lv_nmos w={k*0.5u+0.15u} l=0.13u ad={k*0.15p+0.05p} as={k*0.15p+0.05p} pd={k*1u+0.9u} ps={k*1u+0.9u}
+* CXG: 13.5 fF on XG, so M8 turns on more slowly at the start of the boost (CTOP's charge into G pulled
+* CBOT 0.07 V below VSS at ss through Cb) and XG's own charge lifts CBOT instead
+XCXG XG VSS cap_cmim w=3u l=3u
 * M4: IN to CBOT during boost (gate G, Vgs = alpha*VDD at any IN)
-XM4 CBOT G IN VSS sg13_lv_nmos w={k*4u} l=0.13u ng=2 ad={k*1.16p} as={k*1.16p} pd={k*8u+0.58u} ps={k*8u+0.58u}
+XM4 CBOT G IN VSS sg13_lv_nmos w={k*1u} l=0.13u ad={k*0.29p} as={k*0.29p} pd={k*2u+0.58u} ps={k*2u+0.58u}
 * discharge of G: inverter (Mdn, Mdp) behind cascode Mcas
 XMDN GD DIS VSS VSS sg13_lv_nmos w={k*2u} l=0.13u ad={k*0.58p} as={k*0.58p} pd={k*4u+0.58u} ps={k*4u+0.58u}
 * Mdp at least 1 um: GD must stay firmly at VDD while G moves (coupling through the cascode)

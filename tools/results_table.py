@@ -1,0 +1,73 @@
+"""Writes the README's table of results from a signoff run (generator of the README's results section).
+
+Reads build/signoff/leotrim/spec/values.csv (every row's value at every corner) and report.json (each
+row's status), and signoff/pending, and replaces the text between the README's RESULTS markers with one
+table: every row of the configuration, its limit, its figure at each corner run, and met / not met /
+pending. Usage: python3 tools/results_table.py RUN_NAME   (RUN_NAME names the run in the README).
+"""
+import csv
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build/signoff/leotrim"
+CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_125C"]
+BEGIN, END = "<!-- RESULTS BEGIN (tools/results_table.py) -->", "<!-- RESULTS END -->"
+
+
+def limits() -> dict[str, tuple[str, str, bool]]:
+    """Row name -> (limit text, unit, stretch) from both configuration files' [[spec]] rows."""
+    import tomllib
+    rows = {}
+    for f in ["signoff/leotrim.limits.toml", "signoff/leotrim.toml"]:
+        for r in tomllib.loads((ROOT / f).read_text()).get("spec", []):
+            lim = []
+            if "min" in r:
+                lim.append(f">= {r['min']:g}")
+            if "max" in r:
+                lim.append(f"<= {r['max']:g}")
+            rows[r["name"]] = (" and ".join(lim) or "printed", r.get("unit", ""), bool(r.get("stretch")))
+    return rows
+
+
+def main() -> None:
+    run = sys.argv[1] if len(sys.argv) > 1 else "the last signoff run"
+    report = json.loads((OUT / "report.json").read_text())
+    items = {it["name"]: it for it in report["checks"]["spec"]["items"]}
+    values: dict[str, dict[str, str]] = {}
+    with open(OUT / "spec/values.csv") as f:
+        for row in csv.DictReader(f):
+            corner = row["where"].split()[0]
+            values.setdefault(row["row"], {})[corner] = f"{float(row['value']):.4g}"
+    pending = {}
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    lines = [f"Run: {run}. Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure",
+             "was not simulated in that run (see its pending reason).", "",
+             "| row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |",
+             "|---|---|---|---|---|---|---|"]
+    for name, (lim, unit, stretch) in limits().items():
+        v = values.get(name, {})
+        status = items.get(name, {}).get("status", "")
+        key = f"leotrim:spec:{name}"
+        if key in pending:
+            state = "pending: " + pending[key]
+        elif status == "pass":
+            state = "met"
+        elif stretch:
+            state = "stretch, not measured" if not v else "stretch"
+        else:
+            state = status or "not run"
+        cells = [v.get(c, "") for c in CORNERS]
+        lines.append(f"| {name} | {lim} | {unit} | " + " | ".join(cells) + f" | {state} |")
+    table = "\n".join(lines)
+    readme = (ROOT / "README.md").read_text()
+    a, b = readme.index(BEGIN) + len(BEGIN), readme.index(END)
+    (ROOT / "README.md").write_text(readme[:a] + "\n" + table + "\n" + readme[b:])
+
+
+if __name__ == "__main__":
+    main()

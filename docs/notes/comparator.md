@@ -21,7 +21,9 @@ quicker copy used while sizing (not kept).
    T = 32). Fix: a driver per group scaled with its weight (unit inverter times 2^i), equal R*C per
    unit. Run: comp_trim (7 codes), ff_1p32V_125C (offset 0.50 -> 0.006 mV, symmetric 31/33 steps).
 5. **Trim step follows I/gm of the input pair over PVT (open).** With fixed capacitors the step is
-   dC/C times I/gm: 0.13-0.16 mV at ss, -40 C, 0.39 mV at tt, 0.6-0.7 mV at ff, 125 C (a factor 3.7).
+   dC/C times I/gm. Final sizes, comp_trim: mean step 0.186 mV at ss_1p08V_m40C (range -5.96/+5.76 mV),
+   0.388 mV at tt_1p20V_27C (range -12.43/+12.02 mV, largest step 0.394 mV), 0.677 mV at
+   ff_1p32V_125C (range -21.7/+21.0 mV, largest step 0.681 mV): a factor 3.6.
    A current-limiting tail (3u instead of 16u) did not narrow it (0.132 / 0.486 mV) and slowed ss to
    1.75 ns; reverted. No fixed design meets step <= 0.4 mV and range >= +-12 mV at every corner
    (that needs a step of 0.387..0.400 mV everywhere). Runs: comp_trim (7 codes) at ss_1p08V_m40C and
