@@ -9,7 +9,7 @@ adc_convert: whole Leotrim ADC in transistors; reset, calibration, then 32 conve
 .param fin={31/64*fs}
 .param tstop=5.2u
 .csparam tstop={tstop}
-.option method=trap
+.option method=trap itl4=60 klu rshunt=1e12
 Vdd vdd_s 0 {vdd}
 Rdd vdd_s vdd 1
 Vref vref_s 0 {vref}
@@ -28,7 +28,7 @@ XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy ca
 .control
 set num_threads=1
 save v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk)
-tran 0.5n $&tstop 0 0.2n
+tran 0.5n $&tstop 0 0.1n
 wrdata adc_convert.txt v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk)
 .endc
 .end

@@ -11,7 +11,7 @@ adc_step: whole Leotrim ADC in transistors with CAL_SKIP; tracking of a full-sca
 .model cal_seq_rtl d_cosim simulation="$ROOT/build/rtl/cal_sequencer.so" delay=300p
 .param fs=10e6
 .param vstep=0.495
-.option method=gear
+.option method=trap itl4=60 klu rshunt=1e12
 Vdd vdd_s 0 {vdd}
 Rdd vdd_s vdd 1
 Vref vref_s 0 {vref}
@@ -34,15 +34,15 @@ XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy ca
 .control
 set num_threads=1
 save v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.xloop.t0) v(cal_done)
-tran 0.5n 700n 0 0.2n
-rusage all
+tran 0.5n 700n 0 0.1n
 * held difference just before the first comparison of conversions 1..5 (CLKC rises 1, 11, 21, 31, 41);
 * a measurement that fails leaves its vector undefined, and the use below stops the run with an error
-meas tran h1 find v(xadc.topn)-v(xadc.topp) when v(xadc.clkc)=0.6 rise=1
-meas tran h2 find v(xadc.topn)-v(xadc.topp) when v(xadc.clkc)=0.6 rise=11
-meas tran h3 find v(xadc.topn)-v(xadc.topp) when v(xadc.clkc)=0.6 rise=21
-meas tran h4 find v(xadc.topn)-v(xadc.topp) when v(xadc.clkc)=0.6 rise=31
-meas tran h5 find v(xadc.topn)-v(xadc.topp) when v(xadc.clkc)=0.6 rise=41
+let dtop = v(xadc.topn) - v(xadc.topp)
+meas tran h1 find dtop when v(xadc.clkc)=0.6 rise=1
+meas tran h2 find dtop when v(xadc.clkc)=0.6 rise=11
+meas tran h3 find dtop when v(xadc.clkc)=0.6 rise=21
+meas tran h4 find dtop when v(xadc.clkc)=0.6 rise=31
+meas tran h5 find dtop when v(xadc.clkc)=0.6 rise=41
 * sampling edge to the tenth decision, conversions 1..5 (CLK edges from 250 ns)
 meas tran tc1 trig v(clk) val=0.6 rise=3 targ v(xadc.xloop.t0) val=0.6 rise=1
 meas tran tc2 trig v(clk) val=0.6 rise=4 targ v(xadc.xloop.t0) val=0.6 rise=2

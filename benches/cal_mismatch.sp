@@ -9,7 +9,7 @@ cal_mismatch: whole Leotrim ADC in transistors with the kit's mismatch; calibrat
 .model cal_seq_rtl d_cosim simulation="$ROOT/build/rtl/cal_sequencer.so" delay=300p
 .param tstop=1.8u
 .csparam tstop={tstop}
-.option method=trap
+.option method=trap itl4=60 klu rshunt=1e12
 Vdd vdd_s 0 {vdd}
 Rdd vdd_s vdd 1
 Vref vref_s 0 {vref}
@@ -29,7 +29,7 @@ XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy ca
 .control
 set num_threads=1
 save v(cal_done) v(cal_err)
-tran 0.5n $&tstop 0 0.2n
+tran 0.5n $&tstop 0 0.1n
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
 let cal_done_ns = t_cal_done*1e9
 echo "cal_done_ns = $&cal_done_ns"

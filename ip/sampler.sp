@@ -3,27 +3,29 @@
 * (0.0315 um per unit: about 0.22 kOhm * 1.1 pF = 0.24 ns for the MSB at ss; the smallest plates use the
 * minimum width and are faster).
 * Over-voltage protection (design reviews DR7 and the second case): the boosted gate G stays at 0 for a
-* delay after TRK rises (from two weak-pull-down inverters with MIM loads) while an auxiliary transmission
+* delay after TRK rises (about 1.5 ns at tt, 3 ns at ss, from two weak-pull-down inverters with MIM loads) while an auxiliary transmission
 * gate per plate (gate at VDD/0, never above VDD) pulls every plate towards VIN; only then does BST boost G
-* to VIN + about 0.88*VDD, so G - plate stays below VDD. The auxiliary gates stay on during tracking.
+* to VIN + about 0.83*VDD (cbw = 11: margin for G lagging the plates when the boost ends), so G - plate
+* stays below VDD. The auxiliary gates stay on during tracking.
 * Hold (TRK low): G = 0, aux NMOS gate 0, aux PMOS gate VDD: off for VIN in 0..1.05 V, plates in 0..VREF.
 .subckt sampler VIN TRK B9 B8 B7 B6 B5 B4 B3 B2 B1 BD VDD VSS
 * TRK buffers for the aux gates (about 12 um of gate)
 XI1 TRKB TRK VDD VSS sg13g2_inv_4
 XI2 TRKP TRKB VDD VSS sg13g2_inv_4
-* 37 fF on TRKB and TRKP (more slows the end of the boost at ss): TRK's 50-ps edges kicked TRKB 50 mV beyond the rails through XI1's Cgd
+* 37 fF on TRKB and TRKP: TRK's 50-ps edges kicked TRKB 50 mV beyond the rails through XI1's Cgd (96 fF
+* kicked less but ended the boost too late at ss: G - plate 1.34 V when the plates moved)
 XCTB TRKB VSS cap_cmim w=5u l=5u
 XCTP TRKP VSS cap_cmim w=5u l=5u
 * Boost timing without the kit's delay and AND cells (their internal long-L and stack nodes were kicked
 * 0.15-0.2 V beyond the rails in samp_stress). Each delay is one inverter with a weak pull-down into a MIM
-* load, followed by a plain inverter; TRK low pulls both delay nodes up at once (MP1, MP3B), so PRE and
-* BST fall two gates after TRK. Every node carries a MIM load so that fast edges kick it by a few mV.
-* NP: falls slowly after TRK rises (weak 0.15/0.6-um NMOS into 37.5 fF: PRE rises about 1 ns later at tt;
+* load, followed by a plain inverter; TRK low pulls both delay nodes up at once (MP1, MP3B) and MN2B, MN4B
+* (gate TRKB) drop PRE and BST. Every node carries a MIM load: fast edges still kick nodes by 2-3% of VDD.
+* NP: falls slowly after TRK rises (weak 0.15/0.6-um NMOS into 24 fF: PRE rises about 0.8 ns later at tt;
 * short and narrow rather than long, so its gate cap does not kick NP when TRK moves);
-* MP1 (1 um: its Cgd kicks the 37.5 fF by under 20 mV) resets it within about 0.2 ns when TRK falls
+* MP1 (1 um: its Cgd kicks the 24 fF by about 20 mV) resets it within about 0.2 ns when TRK falls
 XMP1 NP TRK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN1 NP TRK VSS VSS sg13_lv_nmos w=0.15u l=0.6u ad=0.05p as=0.05p pd=0.9u ps=0.9u
-XCNP NP VSS cap_cmim w=5u l=5u
+XCNP NP VSS cap_cmim w=4u l=4u
 * PRE = TRK delayed on its rise only; MN2B (gate TRKB, 2 um) drops it one gate after TRK falls, so the
 * bootstrap's discharge is not held off by PRE
 XMP2 PRE NP VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -42,6 +44,7 @@ XMP4 BST NB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.
 XMN4 BST NB VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN4B BST TRKB VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XCBST BST VSS cap_cmim w=3u l=3u
+* cbw = 11 (181 fF): alpha about 0.83; tracking error at 19 ns stays below 0.01 mV at ss
 XBS VIN PRE BST G GD VDD VSS bootstrap cbw=11 k=1
 * main switches: NMOS, gate G, 0.0315 um per unit, min 0.15 um
 XS9 B9 G VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u

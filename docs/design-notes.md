@@ -2,7 +2,7 @@
 
 Every design failure met, with its cause, its fix and the run that showed it (bench and corner; runs
 are `signoff sim` of the named bench unless said otherwise). Open items say so and stand in
-signoff/pending.
+signoff/pending. The sections after the first were written by the block's designer while building it.
 
 ## SAR loop, top level and whole-ADC benches
 
@@ -34,6 +34,24 @@ signoff/pending.
   16 units' drive per unit) made each bank 125 MOS. A bank plate carries at most 2 of 512 units, so
   10 mV of residue is 0.04 LSB at the comparator: the lean bank's transmission gates (1 to 4 um) leave
   4.9 mV after the settling window at ss (0.01 LSB). Run: bank_track at ss_1p08V_m40C.
+- **adc_step stops with "timestep too small" (open).** With CAL_SKIP (no calibration traffic) the whole
+  ADC stopped at 394 ns (gear, first sampler), 353 ns (gear, itl4 60) and 289 ns (trap, itl4 60; with
+  the reworked sampler), and at 257 ns with STEP held low after CAL_DONE (so no bridge event during
+  conversion) and with rshunt 1e9. The failure time moves with any change of the netlist; at 289 ns
+  the step went from the 0.2 ns largest step straight to 2.5e-22 s, with "cause unrecorded", while the
+  loop's TDAC timer output was switching; trap showed +-1 mV alternating ringing on many gate nodes
+  before it. The speed study found that any XSPICE device forces trtol to 1 for the whole circuit
+  (ngspice: "Reducing trtol to 1 for xspice 'A' devices"). Not solved in this issue: adc_step moved to
+  signoff/leotrim-whole.toml and its rows stand pending. Runs: adc_step at tt_1p20V_27C (gear; gear
+  itl4 60; trap itl4 60), and copies of the trap deck run by hand (STEP gated; rshunt 1e9; largest
+  step 0.1 ns).
+- **adc_step's held-charge measurement did not run.** `meas ... find v(a)-v(b) when ...` is not
+  accepted by ngspice's meas ("no such vector"). Fix: the difference is a vector first (`let dtop`),
+  then `meas ... find dtop`. Found by the speed study's cut copy of adc_step at tt_1p20V_27C.
+- **Simulator options (speed study, docs/notes' speed section).** KLU with rshunt 1e12 cut the whole
+  ADC's calibration traffic from 3.9 to 1.74 s/ns with every figure unchanged; KLU alone failed the
+  operating point of the step deck. The whole-ADC benches with calibration now use `klu rshunt=1e12`;
+  still over the 1.0 s/ns budget.
 
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
@@ -90,6 +108,37 @@ Each entry: what failed, its cause, its fix, and the run that showed it (bench, 
   (3) Inside the kit's delay cell dlygate4sd3_1 (XD1 of the sampler) the long-L internal node net2
   undershoots to -0.2 V at ff when TRK rises (samp_cell_vgs 1.52 V). (4) Gate-to-bulk of the
   boosted NMOS (bulk = substrate) reaches VIN + about 0.9 VDD = 2.2 V at ff, printed as samp_vgb_max_v.
+- (frontend3) The bootstrap's turn-off stalled: CBOT stopped at 0.72 V at tt. Cause: M4 (4 um, gate G) keeps
+  Vgs = alpha*VDD while CBOT falls, so it fought Mc1 (2 um) to a ratio; G stayed at 1.85 V when DIS fired and
+  Mcas saw 1.42 V (G - GD). Fix: M4 k*2 um, Mc1 k*3 um, so CBOT ends near 0 and G near alpha*VDD before the
+  discharge. Run: samp_stress, tt_1p20V_27C.
+- (frontend3) With a faster CBOT fall, G lagged CBOT (G - CBOT 1.48 V at tt, Mc1 4 um / M4 1 um). Cause: M8
+  (2 um) times G's gate load, and alpha about 0.91 (cbw = 16) left only 0.1 V of margin. Fix: M8 k*6 um and
+  cbw = 11 in the sampler (alpha about 0.83). Run: samp_stress, tt_1p20V_27C.
+- (frontend3) Internal nodes of the kit's cells went beyond the rails: dlygate4sd3_1 (net2, net3: 1.15 x VDD),
+  and2 stack nodes (1.19 x VDD), dlygate4sd1_1, or2, nor2 (1.08-1.09 x VDD). Cause: Miller kicks into long-L
+  or isolated stack nodes with no load. Fix: no kit delay/AND/OR/NOR cells in sampler, top_switch, bootstrap:
+  each delay is an inverter with a weak pull-down into a MIM load, the end of the boost comes through an NMOS
+  gated by TRKB/ENB, DIS is a ratioed NOR (no stack node), every node has a MIM load. samp_v_ratio 1.19 ->
+  1.03 at tt. Run: samp_stress, tt_1p20V_27C.
+- (frontend3) A long weak NMOS (0.5/2 um) kicked its own delay node 0.06-0.08 V beyond the rails when TRK moved.
+  Cause: its large gate cap. Fix: short and narrow weak devices (0.15/0.6 um). Run: samp_stress, tt_1p20V_27C.
+- (frontend3) CBOT was pulled to -0.13 V at the start of the boost at ss. Cause: CTOP's charge into G pulls
+  CBOT down through Cb while M4 is still off. Fix: BSTB falls late (weak MB2) so Mc1 holds CBOT during the
+  first charge sharing, and 13.5 fF * k on XG. Run: samp_stress, ss_1p08V_m40C.
+- (frontend3) 96 fF on TRKB (to cut TRK's kick) ended the boost too late at ss: G - plate 1.34 V at 30.41 ns.
+  Fix: back to 37 fF. The same trade-off holds for ENB/EN in the top switch. Run: samp_stress, ss_1p08V_m40C.
+- (frontend3) DIS did not fire before 31 ns (a 0.3/0.4-um PMOS set the BSO delay). Fix: MD1 0.8 um
+  (BSO falls about 0.15 ns after BST). Run: samp_stress, tt_1p20V_27C.
+- OPEN (frontend3): samp_v_ratio 1.025 (tt), 1.030 (ss), 1.030 (ff). samp_fwd_max_v 0.14/0.13/0.16 V.
+  What is left are Miller kicks of 2-3% of VDD on logic nodes held at a rail while an input edge passes: TRKB
+  when TRK rises, ENB/EN in the top switch, NB -> BST in the top switch, BSTB, BSO/DIS. The kick is about the
+  device's Cgd*Ron over the input edge time (about 1 ps / edge time), so halving it doubles every stage's
+  delay, and the end of the boost has 0.4-0.6 ns at ss. A node held at a rail through a finite Ron always
+  passes the rail when charge is injected, so with ideal rails and every kit device checked, "<= 1.0 x VDD at
+  any instant" cannot be met exactly by CMOS logic; the lead should decide the margin. Also slower than before:
+  the top switch's boost completes about 0.3 ns after TRK rises at ss (before: at TRK), the top plate peaks
+  at 1.18 V at ss (before: 1.135 V), and the sampler's boost starts about 2.5 ns after TRK at ss (before: 2 ns; 1.6 ns at tt).
 
 ## Comparator
 Runs named as bench + corner (`signoff sim signoff/dev_comparator.toml BENCH --corner CORNER`).
@@ -173,11 +222,96 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 8. **CALSEQ bank number printed 0 and 1 for capacitors 8 and 9.** `kidx_q + 3'd5` is 3-bit
    arithmetic. Fix: `int'(kidx_q) + 5`. Run: seq_cosim at tt (the CALSEQ lines of the log).
 
-## Observation for the lead (not a failure of the code; the rule is implemented as specified)
+### Observation for the lead (not a failure of the code; the rule is implemented as specified)
 With the offset trimmed to within a trim step, both searches of a capacitor usually end on the same
 code c (the crossing lies between c - 1 and c), so (a + b - 1)/2 = c - 0.5 is a tie almost every time,
 and the tie rule picks the code nearer 4, not the one with the smaller residual. The residual left in
 a bank can reach one code (0.5 unit) and adds to the sum below the next capacitor. In the Python model,
 random arrays with 0.08 unit per sqrt(unit) mismatch set CAL_ERR (a search saturates at the MSB) in
 3 of 6 seeds (tests/test_sequencer.py seeds 3, 5 and 6).
+
+## Simulation speed of the whole ADC (design review DR9)
+Budget: at most 1.0 s of wall per simulated ns for the whole ADC at tt. All runs at tt_1p20V_27C,
+ngspice 45, one thread, on a shared 8-core machine (other workers' simulations ran at the same time:
+wall times carry about +-7 % noise). Circuits as in ip/ at the time of the study (12,520 circuit
+equations, about 3,280 MOS, 1,058 cap_cmim). The circuits in ip/ were not changed; every variant is
+a copy of the deck that signoff generated (run.sp with cells.spice), run with `ngspice -b`.
+
+Decks (development, not committed): benches/dev_speed_conv.sp = adc_convert cut to 130 ns
+(reset and the trim search: calibration traffic, method trap); benches/dev_speed_step.sp = adc_step
+cut to 360 ns (CAL_SKIP high, conversion 1 at 250 ns, method gear). Config signoff/dev_speed.toml.
+
+### Where the time goes (baseline, default solver Sparse 1.3)
+
+| deck | analysis s | s/ns | OP s (iterations) | tran points | rejected | tran iterations | ms/iteration (load + factor) |
+|---|---|---|---|---|---|---|---|
+| conv 130 ns | 510 | 3.9 | 72 (2,220) | 2,959 | 782 | 12,608 | 34.8 (19.7 + 12.9) |
+| step 360 ns | 1,485 | 4.1 | 145 (3,361) | 6,743 | 1,652 | 24,187 | 55.4 (21.7 + 29.9) |
+
+1. **The linear solver.** With Sparse 1.3 the factorisation is 37 % (conv) to 54 % (step) of the
+   transient time on 12,520 equations. The rest is device evaluation (matrix load), about 5 us per
+   MOS per iteration: PSP103 via OSDI. Solve and truncation are small (under 3 %).
+2. **The operating point.** 14 % (conv) and 10 % (step) of the analysis. The step deck's OP needs
+   dynamic gmin (fails), true gmin (fails), then source stepping.
+3. **trtol is forced to 1.** ngspice prints "Reducing trtol to 1 for xspice 'A' devices": any XSPICE
+   device (here the d_cosim sequencer and its bridges) tightens the truncation-error tolerance 7-fold
+   for the whole circuit. This is why `trtol 20` changed nothing. The option `xtrtol` overrides it.
+4. **Which events take the points** (accepted points of conv, each given to the latest digital edge
+   within 1.2 ns before it): tmax-limited quiet stretches 436 of 2,177 (20 %); the comparison
+   (CLKC rise to VALID/POST/GO fall and the top-plate reset) about 960 (44 %); STEP/ACK handshake
+   with the sequencer (bridge, d_cosim, ACK buffer, GO) about 410 (19 %); end of tracking
+   (TOPSW fall, POST rise) about 260 (12 %); CLK edges 37. In the step deck the conversions take
+   46 points per ns against 5.6 per ns while tracking (tmax = 0.2 ns); the 195 ns before the first
+   conversion are 21 % of the points.
+
+### Variants
+
+Figures: conv = trim code from the sequencer, the held top-plate difference and decision at each of
+the 8 comparisons, the times of the CLKC edges (base: trim 31, bank-test held 6.927 / 5.202 mV);
+step = held charge of conversion 1 (-878.139 mV), conv_ns (45.080), the 10 decisions (0000000101).
+
+| variant | deck | s/ns | tran points | rejected | iterations (OP + tran) | ms/iteration | figures |
+|---|---|---|---|---|---|---|---|
+| baseline (Sparse) | conv | 3.92 | 2,959 | 782 | 2,220 + 12,608 | 34.8 | reference |
+| `.option klu` | conv | 1.78 | 2,960 | 786 | 427 + 12,491 | 17.9 | unchanged: trim 31, held within 2 uV, edges within 0.03 ns |
+| klu + `.option rshunt=1e12` | conv | 1.74 | 2,946 | 774 | 480 + 12,440 | 17.5 | unchanged: trim 31, held identical, edges within 0.01 ns |
+| klu + cap_cmim as plain C (no 55 mOhm) | conv | 1.90 | 2,980 | 798 | 373 + 12,565 | 19.1 | unchanged; 11,462 equations, no gain |
+| klu + `tran ... uic` (no OP) | conv | 1.91 | 3,021 | 782 | 0 + 12,943 | 19.1 | trim 31, but the first held difference 5.3 mV instead of 0 and edges 0.1 ns early: the start state differs |
+| klu + `.option xtrtol=3` | conv | 1.13 | 1,627 | 339 | 427 + 8,193 | 17.0 | trim 31, but edges drift up to 0.55 ns late by 129 ns |
+| klu + tmax 0.5 ns (`tran 0.5n 130n 0 0.5n`) | conv | 1.81 | 2,761 | 804 | 427 + 13,261 | 17.2 | unchanged (edges within 0.03 ns); fewer points, more iterations: no gain |
+| `.option xtrtol=7` (Sparse) | conv | 2.25 | 988 | 116 | 2,220 + 6,397 | 35.1 | trim 27: one tie decision (68.8 ns) flips; edges move up to 0.3 ns |
+| baseline (Sparse, gear) | step | 4.12 | 6,743 | 1,652 | 3,361 + 24,187 | 55.4 | reference |
+| `.option klu` | step | - | - | - | 6,837 + 0 | - | OP fails: gmin and source stepping fail, NaN at the SAR loop's STEP nodes |
+| klu + `.option rshunt=1e12` | step | 1.22 (to the abort) | 6,460 | 1,576 | 25,344 in all | - | OP converges (dynamic gmin). Conversion 1 identical: held -878.139 mV, decisions 0000000101 (last one at 0.211 mV), conv_ns 45.072 (base 45.080). Aborted at 357.5 ns, timestep too small in the second comparison of conversion 2 |
+| klu + xtrtol=7 + uic | step | - | 1,773 | 152 | 0 + 13,110 | - | aborted at 257.5 ns, timestep too small in the second comparison; held1 -653 mV |
+
+### Recommendation (ranked)
+
+1. **`.option klu` with `.option rshunt=1e12` in the whole-ADC benches.** This means adc_step,
+   adc_convert, cal_mismatch and adc_fast. conv: 3.9 to 1.74 s/ns with the figures unchanged. step:
+   4.1 to 1.2 s/ns with conversion 1 unchanged, because KLU removes Sparse's 30 ms factorisation per
+   iteration. KLU alone fails the step deck's OP (NaN at the loop's STEP nodes). 1e12 ohm per node
+   (time constant 1 s on 1 pF) lets the OP converge and changes no figure.
+   Open: the step run then stopped with 'timestep too small' at 357.5 ns, the second comparison of
+   conversion 2 (method gear, the bench's choice). The Sparse baseline passed that point. This must be
+   solved before adc_step moves to KLU; it was not tried within this study.
+2. **Keep trtol at 1 (do not set xtrtol) while the figures are timing and tie decisions.** xtrtol 3
+   and 7 halve the iterations but move the asynchronous loop's edges (0.3 to 0.55 ns in 130 ns) and
+   flip a trim decision at a tie. A longer tmax (0.5 ns) does not pay either: with KLU it ran through,
+   but the 10 % fewer points came back as 6 % more iterations.
+3. **The DR9 budget then needs fewer device evaluations, not a different solver.** conv stays at
+   1.7 s/ns. With KLU, 91 %
+   of the time is PSP103 evaluation (about 16 ms per iteration for about 3,280 MOS). The time scales with
+   MOS count times iterations. The 1,058 cap_cmim cost nothing measurable, so keep the kit's cell.
+   Not measured here: the MOS saved by a leaner SAR register or by dropping the 37 sequencer output
+   buffers (148 MOS, about 4.5 % of the load at most); the points the handshake takes (19 %).
+4. **`uic` is not a free OP skip.** It changes the state at the first comparison. A bench that uses it
+   needs its own settling interval before the first figure. The first cut's reset does not provide one.
+
+Not run within the study's hour: gear against trap on the same deck, maxord, chgtol, xmu, bypass,
+noinit, interp, fewer saved nodes, the leaner transistor SAR register, the sequencer without its
+output buffers, and a fix for the KLU step abort.
+The held charge of the step deck came from its written waveforms, because the copied measurement
+`meas tran h1 find v(xadc.topn)-v(xadc.topp) when v(xadc.clkc)=0.6 rise=1` printed "no such vector as
+v(xadc.topn)-v(xadc.topp)" in benches/dev_speed_step.sp, which is cut to 360 ns (conv_ns printed).
 
