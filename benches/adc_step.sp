@@ -34,7 +34,7 @@ XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy ca
 .control
 set num_threads=1
 save v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.xloop.t0) v(cal_done)
-tran 0.5n 700n 0 0.1n
+tran 0.5n 760n 0 0.1n
 * held difference just before the first comparison of conversions 1..5 (CLKC rises 1, 11, 21, 31, 41);
 * a measurement that fails leaves its vector undefined, and the use below stops the run with an error
 let dtop = v(xadc.topn) - v(xadc.topp)

@@ -42,8 +42,11 @@ XDC1 CONVD CONV VDD VSS sg13g2_dlygate4sd1_1
 XDC2 CONVDD CONVD VDD VSS sg13g2_dlygate4sd3_1
 XDC3 CONVD3 CONVDD VDD VSS sg13g2_dlygate4sd3_1
 XDCD CALDD CAL_DONE VDD VSS sg13g2_dlygate4sd3_1
-* top switches: closed while tracking and during a calibration pre-state; open at CONV or CALOPEN
-XTSW TOPSW CONV CALOPEN VDD VSS sg13g2_nor2_2
+* top switches: closed while tracking and during a calibration pre-state; open at CONV or CALOPEN,
+* and open during reset, so that TOPSW rises once after reset (its bootstrap needs that edge to boost
+* the switch's gate) about 1 ns before TRK can rise
+XRSB RSTDB RSTD VDD VSS sg13g2_inv_1
+XTSW TOPSW CONV CALOPEN RSTDB VDD VSS sg13g2_nor3_2
 * tracking: after calibration, while neither CONVD nor CONVD3 is set (falls before ACT rises, rises after ACT falls)
 XTRK0 TRKN CONVD CONVD3 VDD VSS sg13g2_nor2_1
 XTRK1 TRKI TRKN CALDD VDD VSS sg13g2_and2_1

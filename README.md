@@ -6,9 +6,10 @@ code from -40 to 125 C and 1.08 to 1.32 V, full scale 2.0 Vpp differential from 
 (after "A 10-bit 20-MS/s Asynchronous SAR ADC using Self-calibrating CDAC", Youn and Jang, a Korean
 journal paper, 2019; title as given in English by the paper).
 
-This is the first cut (first issue): every block exists in transistors and the whole ADC is netlisted
-and simulates from reset through calibration; the whole-ADC rows are not met yet (see the table and
-`signoff/pending`).
+This is the first cut (first issue, still open): every block exists in transistors, the whole ADC is
+netlisted and converts with CAL_SKIP (adc_step) at every corner, and it simulates from reset into its
+calibration; the whole ADC with calibration (main_typical and the other rows of adc_convert) has not
+been run to its end yet: one run takes hours (see the simulation times and `signoff/pending`).
 
 ## Block diagram
 
@@ -48,21 +49,32 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 - The main job: `make convert` builds the sequencer and runs the whole ADC at typical (reset,
   calibration, 32 conversions of a 1.8 Vpp sine at 31/64 fs), printing the calibration codes, the 32
-  codes and code_err_lsb. It takes hours with the first cut (see the simulation times below).
+  codes and code_err_lsb. It takes hours with the first cut (see the simulation times below); it uses
+  signoff/leotrim-whole.toml, which holds the whole-ADC benches that CI does not run yet.
 - The tests: `make test` runs pytest, `signoff run signoff/leotrim.toml` and prints signoff/pending.
   CI runs `bash .ci/run`, which installs what the tests use and calls `make test`.
 
 ## Results
 
-Run: the figures below are from `signoff run signoff/leotrim.toml` in CI (`bash .ci/run`, the run of this
-commit) unless the row names another run. "pending" rows are in signoff/pending with their reason.
+The table is written by tools/results_table.py from the report of a signoff run; the run is named in its
+first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
 <!-- RESULTS END -->
 
 ## Simulation time (design review DR9)
 
-WALL_TABLE
+Budget: at most 1.0 s of wall per simulated ns for the whole ADC at tt. Not met. One thread a run.
+
+| run | simulated | wall | s per ns | notes |
+|---|---|---|---|---|
+| whole ADC from reset (calibration traffic), default solver | 130 ns | 510 s | 3.9 | speed study (design notes), tt |
+| the same with KLU and rshunt 1e12 | 130 ns | 226 s | 1.74 | figures unchanged; now in adc_convert, cal_mismatch, adc_fast |
+| adc_step (CAL_SKIP, 5 conversions), KLU, 0.1 ns largest step | 700 ns | 18.9 / 17.2 / 17.4 min | 1.6 / 1.5 / 1.5 | tt / ss / ff, three runs at once on a loaded machine |
+| adc_convert (estimate from the lines above) | 5.2 us | about 2.3 h a corner | about 1.6 | not run to its end yet |
+| signoff run signoff/leotrim.toml, block benches (-j 8) | | 5 min 8 s | | this commit's CI has the same benches plus adc_step |
+
+CI: `bash .ci/run` took RUN_MINUTES on 8 cores (the run named in the results table).
 
 ## Documents
 

@@ -41,10 +41,23 @@ signoff/pending. The sections after the first were written by the block's design
   the step went from the 0.2 ns largest step straight to 2.5e-22 s, with "cause unrecorded", while the
   loop's TDAC timer output was switching; trap showed +-1 mV alternating ringing on many gate nodes
   before it. The speed study found that any XSPICE device forces trtol to 1 for the whole circuit
-  (ngspice: "Reducing trtol to 1 for xspice 'A' devices"). Not solved in this issue: adc_step moved to
-  signoff/leotrim-whole.toml and its rows stand pending. Runs: adc_step at tt_1p20V_27C (gear; gear
+  (ngspice: "Reducing trtol to 1 for xspice 'A' devices"). Worked round in the benches by a 0.1 ns largest
+  step (next entries); the cause is not known. Runs: adc_step at tt_1p20V_27C (gear; gear
   itl4 60; trap itl4 60), and copies of the trap deck run by hand (STEP gated; rshunt 1e9; largest
   step 0.1 ns).
+- **First conversion after CAL_SKIP held 35% of the input at ss.** adc_step at ss_1p08V_m40C held
+  -312 mV before conversion 1's first comparison where every later conversion held 878 mV, and
+  conversion 1 was 2 ns shorter. Cause (as far as read from the run): TOPSW was high from time 0, so
+  the top switch's bootstrap never saw the rising edge that boosts its gate; with CAL_SKIP no
+  calibration step toggles it, and at ss the unboosted NMOS (gate at VDD, passing 0.5 V) left the top
+  plates off VCM. Fix: TOPSW is held low during reset (NOR3 with the delayed reset) and rises about
+  1 ns before TRK can. Run: adc_step at ss_1p08V_m40C (the run with a 0.1 ns largest step), then again
+  after the change (README).
+- **adc_step ran through with a 0.1 ns largest step.** With trap, itl4 60, KLU and rshunt 1e12 and
+  `tran 0.5n 760n 0 0.1n`, adc_step ran to its end at tt_1p20V_27C and ff_1p32V_125C (conversion 5 of
+  the 700 ns version ended after the stop at ss: the stop is now 760 ns). The largest step of 0.1 ns
+  also carried the hand-run copy through 420 ns where 0.2 ns had stopped at 289 ns. Runs: adc_step at
+  three corners (19 min for three corners on three cores).
 - **adc_step's held-charge measurement did not run.** `meas ... find v(a)-v(b) when ...` is not
   accepted by ngspice's meas ("no such vector"). Fix: the difference is a vector first (`let dtop`),
   then `meas ... find dtop`. Found by the speed study's cut copy of adc_step at tt_1p20V_27C.
