@@ -57,6 +57,8 @@ def main() -> None:
             state = "pending: " + pending[key]
         elif status == "pass":
             state = "met"
+        elif f"row_{name}" in pending:
+            state = "pending: " + pending[f"row_{name}"]
         elif stretch:
             state = "stretch, not measured" if not v else "stretch"
         else:

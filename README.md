@@ -60,6 +60,59 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
+Run: bash .ci/run on a fresh clone of commit 11f3db1 with an empty HOME, 2026-12-24 (21 min 50 s on 8 cores). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+was not simulated in that run (see its pending reason).
+
+| row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
+|---|---|---|---|---|---|---|
+| main_typical | <= 1.5 | LSB |  |  |  | pending: bench built (benches/adc_convert.sp in signoff/leotrim-whole.toml), not run in CI: 5.2 us a run at about 1.5 s per simulated ns, over 2 h a corner (design review DR9) |
+| main_every_corner | <= 1.5 | LSB |  |  |  | pending: bench built (benches/adc_convert.sp in signoff/leotrim-whole.toml), not run in CI: hours a corner at about 1.5 s per simulated ns (design review DR9) |
+| track_step | <= 0.5 | LSB | 0.01789 | 0.009404 | 0.007565 | met |
+| ten_bits_in_period | <= 100 | ns | 45.6 | 67.55 | 36.6 | met |
+| cal_vs_model | <= 1 | steps |  |  |  | pending: bench built (benches/cal_mismatch.sp in signoff/leotrim-whole.toml), not run in CI: 1.8 us a run at about 1.5 s per simulated ns, 9 runs (design review DR9) |
+| dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) |
+| inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) |
+| no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) |
+| dnl_uncalibrated | printed | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| inl_uncalibrated | printed | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| sndr_nyquist | >= 55 | dB |  |  |  | pending: not built yet: the converter model (third issue) |
+| sndr_low_frequency | >= 57 | dB |  |  |  | pending: not built yet: the converter model (third issue) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| comparator_noise | <= 0.5 | mV | 0.2585 | 0.2403 | 0.2753 | met |
+| power | <= 400 | uW |  |  |  | pending: bench built (adc_convert's post script integrates VDD, VREF and VCM), not run in CI: hours a run at about 1.5 s per simulated ns (design review DR9) |
+| model_agrees | <= 1 | LSB |  |  |  | pending: not built yet: the converter model (third issue) |
+| fast_20msps | <= 1.5 | LSB |  |  |  | pending: bench built (benches/adc_fast.sp in signoff/leotrim-whole.toml), not run in CI: 3.6 us a run at about 1.5 s per simulated ns (design review DR9) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| sequencer_bench | <= 0 | failures |  |  |  | pending: not built yet as a signoff bench: the Verilator bench against the model's search (third issue); the Icarus test in tests/test_sequencer.py runs in pytest |
+| sequencer_reset | <= 0 | outputs |  |  |  | pending: not built yet as a signoff bench: the Icarus reset test (third issue); tests/test_sequencer.py checks reset with STEP idle in pytest |
+| sequencer_setup | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow (third issue) |
+| sequencer_hold | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow (third issue) |
+| sequencer_routed | <= 0 | violations |  |  |  | pending: not built yet: the sequencer's OpenROAD flow (third issue) |
+| drv_vcm_from_gnd | <= 4 | ns | 0.2616 | 1.28 | 0.1648 | met |
+| drv_vcm_from_vref | <= 4 | ns | 0.358 | 2.496 | 0.2094 | met |
+| drv_vref_settle | <= 2.3 | ns | 1.807 | 2.152 | 1.428 | met |
+| drv_gnd_settle | <= 2.3 | ns | 1.304 | 1.863 | 1.223 | met |
+| drv_measured | >= 1 |  | 1 | 1 | 1 | met |
+| sampler_stress | <= 1 | x VDD | 1.025 | 1.03 | 1.03 | pending: not met: 1.026 x VDD at tt, 1.030 at ss and ff (logic nodes of the samplers' and top switches' control kicked past a rail by their input edges); the boosted switches and the kit cells' internal nodes stay within VDD |
+| sampler_forward_bias | <= 0.3 | V | 0.1398 | 0.1267 | 0.1569 | met |
+| sampler_step_tracking | <= 0.98 | mV | 0 | 0.005 | 0.002 | met |
+| sampler_measured | >= 1 |  | 1 | 1 | 1 | met |
+| bank_tracking | <= 1 | mV | 0.0001 | 0.0008 | 0.0103 | met |
+| bank_residue | <= 10 | mV | 0.0005 | 4.885 | 0.0984 | met |
+| bank_unselected_still | <= 10 | mV | 1.501 | 1.646 | 1.518 | met |
+| bank_measured | >= 1 |  | 1 | 1 | 1 | met |
+| top_plate_leakage | <= 18 | nA | 0.05471 | 0.0002578 | 15.29 | met |
+| top_leak_measured | >= 1 |  | 1 | 1 | 1 | met |
+| trim_step | <= 0.4 | mV | 0.3937 | 0.1938 | 0.6813 | pending: not met at ff_1p32V_125C: 0.68 mV (0.39 at tt, 0.19 at ss); the step follows the input pair's I/gm, a factor 3.6 over the corners |
+| trim_range_negative | >= 12 | mV | 12.43 | 5.963 | 21.68 | pending: not met at ss_1p08V_m40C: 5.96 mV (12.4 at tt, 21.7 at ff); same cause as trim_step |
+| trim_range_positive | >= 12 | mV | 12.02 | 5.756 | 21.01 | pending: not met at ss_1p08V_m40C: 5.76 mV (12.0 at tt, 21.0 at ff); same cause as trim_step |
+| trim_monotonic | >= 1 |  | 1 | 1 | 1 | met |
+| trim_measured | >= 1 |  | 1 | 1 | 1 | met |
+| comparator_half_lsb_delay | <= 2 | ns | 0.7016 | 1.27 | 0.4949 | met |
+| comparator_delay_measured | >= 1 |  | 1 | 1 | 1 | met |
+| sequencer_cosim_codes | >= 1 |  | 1 | 1 | 1 | met |
+| sequencer_cosim_steps | >= 1 |  | 1 | 1 | 1 | met |
+| sequencer_cosim_reset | >= 1 |  | 1 | 1 | 1 | met |
+| sequencer_cosim_skip | >= 1 |  | 1 | 1 | 1 | met |
+| sequencer_cosim_measured | >= 1 |  | 1 | 1 | 1 | met |
 <!-- RESULTS END -->
 
 ## Simulation time (design review DR9)
@@ -72,9 +125,10 @@ Budget: at most 1.0 s of wall per simulated ns for the whole ADC at tt. Not met.
 | the same with KLU and rshunt 1e12 | 130 ns | 226 s | 1.74 | figures unchanged; now in adc_convert, cal_mismatch, adc_fast |
 | adc_step (CAL_SKIP, 5 conversions), KLU, 0.1 ns largest step | 700 ns | 18.9 / 17.2 / 17.4 min | 1.6 / 1.5 / 1.5 | tt / ss / ff, three runs at once on a loaded machine |
 | adc_convert (estimate from the lines above) | 5.2 us | about 2.3 h a corner | about 1.6 | not run to its end yet |
-| signoff run signoff/leotrim.toml, block benches (-j 8) | | 5 min 8 s | | this commit's CI has the same benches plus adc_step |
+| signoff run signoff/leotrim.toml without adc_step (-j 8) | | 5 min 8 s | | block benches only |
 
-CI: `bash .ci/run` took RUN_MINUTES on 8 cores (the run named in the results table).
+CI: `bash .ci/run` took 21 min 50 s on 8 cores (the run named in the results table); adc_step's three
+corners are its longest runs.
 
 ## Documents
 
