@@ -25,10 +25,14 @@ Rclk clk_s clk 50
 Vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 Vskip cal_skip 0 0
 XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cal_done cal_err vdd 0 leotrim_adc
+.csparam vddc={vdd}
 .control
 set num_threads=1
 save v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk)
 tran 0.5n $&tstop 0 0.1n
 wrdata adc_convert.txt v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk)
+* the corner this run is at (signoff sets .temp and the vdd parameter)
+echo "adc_convert_vdd_v = $&vddc"
+echo "adc_convert_temp_c = $temp"
 .endc
 .end

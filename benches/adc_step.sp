@@ -31,6 +31,7 @@ Rclk clk_s clk 50
 Vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 Vskip cal_skip 0 {vdd}
 XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cal_done cal_err vdd 0 leotrim_adc
+.csparam vddc={vdd}
 .control
 set num_threads=1
 save v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.xloop.t0) v(cal_done)
@@ -85,5 +86,8 @@ echo "step_held5_mv = $&hm5"
 echo "step_gain = $&g3"
 echo "track_err_lsb = $&terr"
 echo "conv_ns = $&cns"
+* the corner this run is at (signoff sets .temp and the vdd parameter)
+echo "adc_step_vdd_v = $&vddc"
+echo "adc_step_temp_c = $temp"
 .endc
 .end

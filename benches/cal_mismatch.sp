@@ -26,6 +26,7 @@ Rclk clk_s clk 50
 Vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 Vskip cal_skip 0 0
 XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cal_done cal_err vdd 0 leotrim_adc
+.csparam vddc={vdd}
 .control
 set num_threads=1
 save v(cal_done) v(cal_err)
@@ -34,5 +35,8 @@ meas tran t_cal_done when v(cal_done)=0.6 rise=1
 let cal_done_ns = t_cal_done*1e9
 echo "cal_done_ns = $&cal_done_ns"
 show c : capacitance > cal_caps.txt
+* the corner this run is at (signoff sets .temp and the vdd parameter)
+echo "cal_mismatch_vdd_v = $&vddc"
+echo "cal_mismatch_temp_c = $temp"
 .endc
 .end

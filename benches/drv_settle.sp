@@ -20,6 +20,7 @@ Vtsw tsw 0 PWL(0 1 9.7n 1 9.75n 0 19.9n 0 19.95n 1 29.7n 1 29.75n 0)
 XDRV b9 up dn mid vref vcm vdd 0 cdac_driver s=254
 XDAC top b9 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_half
 .option method=gear reltol=1e-4
+.csparam vddc={vdd}
 .control
 set num_threads=1
 save v(b9) v(top) v(vcm) v(vref)
@@ -54,5 +55,8 @@ let drv_vref_settle_ns = (drv_vref_t - 49.8n)*1e9
 let drv_gnd_settle_ns = (drv_gnd_t - 69.8n)*1e9
 let drv_meas_ok = ok
 print drv_settle_ns_from0 drv_settle_ns_from1 drv_vref_settle_ns drv_gnd_settle_ns drv_meas_ok
+* the corner this run is at (signoff sets .temp and the vdd parameter)
+echo "drv_settle_vdd_v = $&vddc"
+echo "drv_settle_temp_c = $temp"
 .endc
 .end

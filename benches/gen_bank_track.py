@@ -104,6 +104,7 @@ def main() -> None:
         "XWUC ukc 0 cparasitic c=2.6f",
         "Rut utop vcm 100",
         ".option method=gear reltol=1e-4",
+        ".csparam vddc={vdd}",
         ".control",
         "set num_threads=1",
         "save v(vsrc) v(vin) v(vcm) v(vref) v(ska) v(skb) v(skc) v(uka) v(ukb) v(ukc) v(stop) v(utop)",
@@ -176,6 +177,9 @@ def main() -> None:
         "  let bank_meas_ok = 1",
         "end",
         "print bank_track_err_mv bank_settle_ns bank_static_err_mv bank_unsel_move_mv bank_meas_ok",
+        '* the corner this run is at (signoff sets .temp and the vdd parameter)',
+        'echo "bank_track_vdd_v = $&vddc"',
+        'echo "bank_track_temp_c = $temp"',
         ".endc",
         ".end",
     ]

@@ -158,7 +158,7 @@ def main() -> None:
             out += [f"S{p}{b}0 {p}{b} 0 c0 0 swm", f"S{p}{b}m {p}{b} vcm c2 0 swv"]
         out.append(f"S{p}top {p}top vcm c1 0 swm")
     save = sorted(nodes | {"asrc", "bsrc", "avin", "bvin", "vcm", "vdd", "atop", "btop"})
-    out += [".option method=gear reltol=1e-4", ".control", "set num_threads=1"]
+    out += [".option method=gear reltol=1e-4", ".csparam vddc={vdd}", ".control", "set num_threads=1"]
     for i in range(0, len(save), 12):
         out.append("save " + " ".join(f"v({n})" for n in save[i:i + 12]))
     out.append(f"tran 0.1n {T_STOP:g}n")
@@ -230,6 +230,9 @@ def main() -> None:
         "let vdd_top = vecmax(v(vdd))",
         "let samp_v_ratio = samp_v_ratio / vdd_top",
         "print samp_v_ratio",
+        '* the corner this run is at (signoff sets .temp and the vdd parameter)',
+        'echo "samp_stress_vdd_v = $&vddc"',
+        'echo "samp_stress_temp_c = $temp"',
         ".endc",
         ".end",
     ]

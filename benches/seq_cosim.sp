@@ -61,6 +61,7 @@ XSEQ RST_N CAL_SKIP STEP DLAT
 * ACK load: the loop's handshake gate input and its wire.
 CACK ACK 0 5f
 
+.csparam vddc={vdd}
 .control
 set num_threads=1
 save VDD STEP ACK CAL_DONE CAL_ERR c5 c6 c7 c8 c9 trim TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5 SIDE
@@ -143,5 +144,8 @@ let step_to_ack_fall_ps = t_ack_f*1e12
 echo "seq_cosim_step_to_ack_rise_ps = $&step_to_ack_rise_ps"
 echo "seq_cosim_step_to_ack_fall_ps = $&step_to_ack_fall_ps"
 echo "seq_cosim_meas_ok = $&meas_ok"
+* the corner this run is at (signoff sets .temp and the vdd parameter)
+echo "seq_cosim_vdd_v = $&vddc"
+echo "seq_cosim_temp_c = $temp"
 .endc
 .end

@@ -9,6 +9,7 @@ Vcm vcm 0 {vcm}
 Vtsw topsw 0 0
 Vtop top 0 0
 XTS top vcm topsw vdd 0 top_switch
+.csparam vddc={vdd}
 .control
 set num_threads=1
 let top_leak_meas_ok = 0
@@ -20,5 +21,8 @@ if top_leak_na = top_leak_na
   let top_leak_meas_ok = 1
 end
 print top_leak_na top_leak_at_v top_leak_meas_ok
+* the corner this run is at (signoff sets .temp and the vdd parameter)
+echo "top_leak_vdd_v = $&vddc"
+echo "top_leak_temp_c = $temp"
 .endc
 .end
