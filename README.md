@@ -60,7 +60,7 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit 11f3db1 with an empty HOME, 2026-12-24 (21 min 50 s on 8 cores). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+Run: bash .ci/run on a fresh clone of commit b227b8f with an empty HOME, 2026-12-24 (20 min 7 s on 8 cores). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason).
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
@@ -127,7 +127,7 @@ Budget: at most 1.0 s of wall per simulated ns for the whole ADC at tt. Not met.
 | adc_convert (estimate from the lines above) | 5.2 us | about 2.3 h a corner | about 1.6 | not run to its end yet |
 | signoff run signoff/leotrim.toml without adc_step (-j 8) | | 5 min 8 s | | block benches only |
 
-CI: `bash .ci/run` took 21 min 50 s on 8 cores (the run named in the results table); adc_step's three
+CI: `bash .ci/run` took 20 min 7 s on 8 cores (the run named in the results table); adc_step's three
 corners are its longest runs.
 
 ## Documents
