@@ -8,7 +8,7 @@ run that made it; "not built yet" means no test exists yet and the item stands i
 | finding | what must hold | test or run here | latest result |
 |---|---|---|---|
 | DR1 comparator offset vs. the bank window | 6-bit trim, step <= 0.4 mV, range >= +-12 mV; the trim and both raw search codes printed; calibration with an 8 mV source in series with one comparator input ends within one step of the model | comp_trim bench (trim range and step against the offset sigma); the sequencer prints `CALSEQ trim=` and `CALSEQ bank=K a= b= code=` in every whole-ADC run | comp_trim (signoff run of this commit): step 0.39 / 0.19 / 0.68 mV and range -12.4..+12.0 / -5.96..+5.76 / -21.7..+21.0 mV at tt / ss / ff: met at tt only (pending `trim_step`, `trim_range_*`); offset sigma of the design about 2.6 mV (8 fixed-seed samples at tt, an earlier revision). The 8 mV calibration run is not built yet (pending `dr1_offset_8mv`) |
-| DR2 search rule bias | bank = round((a + b - 1)/2), tie towards 100, in RTL, model and bench alike; perfect array ends on 100 | tests/test_calibration.py (exact balance and a perfect array give 100); tests/test_sequencer.py (RTL against the model, Icarus); seq_cosim bench (d_cosim, three corners) | pytest: 39 passed; seq_cosim codes match the model at three corners. The whole ADC at tt without mismatch ending on 100 needs adc_convert's calibration run to its end: not yet (pending `main_typical`) |
+| DR2 search rule bias | bank = round((a + b - 1)/2), tie towards 100, in RTL, model and bench alike; perfect array ends on 100 | tests/test_calibration.py (exact balance and a perfect array give 100); tests/test_sequencer.py (RTL against the model, Icarus); seq_cosim bench (d_cosim, three corners) | pytest: 39 passed; seq_cosim codes match the model at three corners. The whole ADC at tt without mismatch: a local adc_convert run at tt_1p20V_27C (signoff/leotrim-whole.toml, started on the netlist before the top switch's reset change, not in CI) ended its calibration with trim 31 and every bank on 100 (a = 4, b = 5), CAL_ERR 0; its conversions had not finished when this session ended |
 | DR3 STEP-only clock, no handshake | async reset, one STEP at RST_N release, CAL_SKIP read on it, ACK toggle with the outputs, comparison only after ACK plus a settling delay | tests/test_sequencer.py (reset with STEP idle, CAL_SKIP both ways, ACK order); seq_cosim (reset_ok, skip_ok, STEP-to-ACK delay); adc_step runs with CAL_SKIP | test_sequencer and seq_cosim pass (STEP to ACK 0.39 to 0.45 ns over the corners); adc_step with CAL_SKIP converts at every corner: track_err 0.018 / 0.009 LSB, conv 45.6 / 67.6 ns at tt / ss (adc_step runs, design notes), in CI at three corners |
 | DR4 calibration-to-conversion change, CLK edges while busy | tracking starts at CAL_DONE, EN through two flops on CLK's falling edge, edges while busy ignored, conversions counted from the first DRDY | sar_loop (EN1/EN2, CONV with D = EN); adc_convert_post.py counts from the first DRDY after CAL_DONE | the mode bench (CAL_DONE just before a CLK edge, an edge mid-conversion) is not built yet (pending `dr4_mode_bench`) |
 | DR5 sampling instant unknown to the model | the front-end bench from the CLK pin through the loop, top switch and samplers | waits for the model (third issue) | pending (`model_agrees`, model rows) |
