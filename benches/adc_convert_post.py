@@ -70,7 +70,7 @@ def main() -> None:
     t1 = t[rises[N_CODES - 1]]
     sel = (t >= t0) & (t <= t1)
     p = -(vdd * w["i_vdd"] + vref * w["i_vref"] + vcm * w["i_vcm"])
-    power = np.trapz(p[sel], t[sel]) / (t1 - t0)
+    power = np.trapezoid(p[sel], t[sel]) / (t1 - t0)
     print(f"power_uw = {power * 1e6:.1f}")
     print(f"conversions_counted = {len(codes)}")
 
