@@ -1,7 +1,8 @@
 # Leotrim ADC: build and test entry points.
 #   make sequencer   Verilator model of the calibration sequencer for ngspice's d_cosim:
 #                    build/rtl/cal_sequencer.so (out-of-tree, never committed)
-#   make test        the tests: pytest, then signoff run signoff/leotrim.toml, then the pending list
+#   make layout      the drawn CDAC array: build/layout/cdac_array.gds from layout/cdac_array.py (never committed)
+#   make test        the tests: pytest, then signoff run on every configuration in signoff/, then the pending list
 #   make convert     the main job: the whole ADC at typical (calibration, 32 conversions of the sine),
 #                    printing the calibration codes, the 32 codes and code_err_lsb
 
@@ -14,8 +15,18 @@ RTL_SEQ := rtl/cal_sequencer.sv
 # PREFIX/bin/ngspice -> PREFIX/share/ngspice/scripts/src.
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
 
-.PHONY: all sequencer test convert clean-rtl
-all: sequencer
+.PHONY: all sequencer layout test convert clean-rtl
+all: sequencer layout
+
+# The drawn CDAC array. The script reads its groups from ip/gen_cdac_array.py (which reads
+# ip/gen_cdac_half.py and ip/trim_caps.txt); the schematic it is checked against is ip/cdac_array.sp.
+KLAYOUT ?= klayout
+GDS := build/layout/cdac_array.gds
+layout: $(GDS)
+$(GDS): layout/cdac_array.py ip/gen_cdac_array.py ip/gen_cdac_half.py $(wildcard ip/trim_caps.txt)
+	mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/cdac_array.py
+	@test -s $@ || { echo "layout/cdac_array.py wrote no $@"; exit 1; }
 
 sequencer: $(BUILD)/cal_sequencer.so
 
@@ -44,15 +55,16 @@ $(BUILD)/cal_sequencer.so: $(RTL_SEQ) Makefile
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-test: sequencer
+test: sequencer layout
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/cdac_array.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/leotrim.toml -j $(JOBS)
 	@echo "---- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-convert: sequencer
-	$(SIGNOFF) sim signoff/leotrim-whole.toml adc_convert --corner tt_1p20V_27C --out build/convert
-	@grep -h -E "^CALSEQ|^codes =|^code_err_lsb|^power_uw|^cal_done_ns|^cal_err" build/convert/spec/adc_convert/tt_1p20V_27C/run.log
+convert: sequencer layout
+	$(SIGNOFF) sim signoff/leotrim.toml adc_convert --corner tt_1p20V_27C --out build/convert
+	@grep -h -E "^# CALSEQ|^code_[0-9]+ =|^code_err_lsb|^power_uw|^cal_done_ns|^cal_err|^trim_code|^conversions_completed" build/convert/spec/adc_convert/tt_1p20V_27C/run.log
 
 clean-rtl:
 	rm -rf $(BUILD)

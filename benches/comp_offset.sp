@@ -1,4 +1,4 @@
-* comp_offset: input offset of the comparator at trim code 32 (for fixed-seed mismatch samples)
+* comp_offset: input offset of the comparator at zero trim (for fixed-seed mismatch samples)
 * The offset (the V(INP)-V(INN) at which the decision flips) is found by bisection of a DC input over
 * single comparisons from reset: 13 halvings of +-48 mV, resolution 0.012 mV.
 * Decision of one comparison: sign of V(XB) - V(XA) at the end of the window (XA falls for OUTP).
@@ -8,9 +8,10 @@ VCK clkc 0 PULSE(0 {vdd} 0.2n 30p 30p 10n 20n)
 VCM cm 0 {vcm}
 VIP inp cm dc 0
 VIN cm inn dc 0
-VT0 t0 0 dc 0
-VT5 t5 0 dc {vdd}
-XD inp inn clkc t5 t0 t0 t0 t0 t0 op on va vdd vss comparator
+VLO lo 0 dc 0
+VHI hi 0 dc {vdd}
+VRF vref 0 dc {vref}
+XD inp inn clkc lo hi lo lo lo lo lo lo op on va u5 u4 u3 u2 u1 u0 d5 d4 d3 d2 d1 d0 vref vdd vss comparator
 Xw1 op vss cparasitic c=10f
 Xw2 on vss cparasitic c=10f
 Xw3 va vss cparasitic c=10f
@@ -21,6 +22,7 @@ set num_threads=1
 echo "temp_c = $temp"
 op
 let vd = v(vdd)
+echo "vdd_v = $&vd"
 set vd_s = "$&vd"
 destroy
 let vd = $vd_s

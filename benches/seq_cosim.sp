@@ -5,13 +5,15 @@
 * (reset 25-38 ns, first STEP at 40 ns).
 * The expected trim and codes below come from model/calibration.py with the same stand-in values:
 *   python3 -c "from model.calibration import *; p=Half.nominal(top=52.0); [p.main.__setitem__(k, p.main[k]+e)
-*   for k, e in zip(CALIBRATED, (0.62, -0.45, 0.7, -0.35, 0.1))]; r=calibrate(p, p.copy(), 7.3e-3, 0.6e-3); print(r.trim, r.codes, r.err, len(r.trace))"
-*   -> trim 19, codes {5: 3, 6: 5, 7: 3, 8: 5, 9: 5}, no CAL_ERR, 64 comparisons.
+*   for k, e in zip(CALIBRATED, (0.62, -0.45, 0.7, -0.35, 0.1))]; r=calibrate(p, p.copy(), 7.3e-3, 0.3e-3);
+*   print(r.trim, trim_steps(r.trim), r.codes, r.err, len(r.trace))"
+*   -> search code 39 (-25 trim steps, sign-magnitude output 0 011001), codes {5: 3, 6: 5, 7: 3, 8: 5, 9: 4},
+*   no CAL_ERR, 64 comparisons.
 
 * ---- Stand-in values: unit-capacitor errors of the upper capacitors (units), both halves alike,
 * top-plate parasitic (units), comparator offset and trim step (V).
 .param e5=0.62 e6=-0.45 e7=0.7 e8=-0.35 e9=0.1 ctop=52
-.param voff=7.3m tstep=0.6m
+.param voff=7.3m tstep=0.3m
 * C_tot of one half: 501 main + 1 dummy + 5 x 3.5 bank units + parasitic + errors.
 .param ctot={519.5 + ctop + e5 + e6 + e7 + e8 + e9}
 
@@ -33,7 +35,8 @@ BC6 c6 0 V = 4*lv(v(CAL6_2)) + 2*lv(v(CAL6_1)) + lv(v(CAL6_0))
 BC7 c7 0 V = 4*lv(v(CAL7_2)) + 2*lv(v(CAL7_1)) + lv(v(CAL7_0))
 BC8 c8 0 V = 4*lv(v(CAL8_2)) + 2*lv(v(CAL8_1)) + lv(v(CAL8_0))
 BC9 c9 0 V = 4*lv(v(CAL9_2)) + 2*lv(v(CAL9_1)) + lv(v(CAL9_0))
-BTR trim 0 V = 32*lv(v(TRIM5)) + 16*lv(v(TRIM4)) + 8*lv(v(TRIM3)) + 4*lv(v(TRIM2)) + 2*lv(v(TRIM1)) + lv(v(TRIM0))
+* trim in steps from the sign-magnitude code: TRIM6 = sign (1 = positive), TRIM5..TRIM0 = magnitude
+BTR trim 0 V = (2*lv(v(TRIM6)) - 1)*(32*lv(v(TRIM5)) + 16*lv(v(TRIM4)) + 8*lv(v(TRIM3)) + 4*lv(v(TRIM2)) + 2*lv(v(TRIM1)) + lv(v(TRIM0)))
 * S_k = C_k + bank_k(code) and B_k = dummy + everything below, in units (bank bit i = 0.5 * 2^i units).
 BS5 s5 0 V = 14 + e5 + 0.5*v(c5)
 BS6 s6 0 V = 30 + e6 + 0.5*v(c6)
@@ -47,16 +50,16 @@ BM m 0 V = lv(v(OK5))*(v(s5) - 16)
 + + lv(v(OK8))*(v(s8) - 16 - v(s5) - v(s6) - v(s7))
 + + lv(v(OK9))*(v(s9) - 16 - v(s5) - v(s6) - v(s7) - v(s8))
 * Differential step V(top_n) - V(top_p) = 2 VREF (B_k - S_k) / C_tot for SIDE = 0, negated for SIDE = 1;
-* DLAT = (step + offset + (trim - 32) * trim_step > 0).
+* DLAT = (step + offset + trim * trim_step > 0), trim in steps.
 * The decision is smooth over 10 uV (every decision of this stand-in is 0.2 mV or more from zero) and
 * settles through 1 kOhm / 10 fF (10 ps).
-BDEC dec 0 V = vdd*0.5*(1 + tanh(((1 - 2*lv(v(SIDE)))*2*vref*(-v(m))/ctot + voff + (v(trim) - 32)*tstep)/10u))
+BDEC dec 0 V = vdd*0.5*(1 + tanh(((1 - 2*lv(v(SIDE)))*2*vref*(-v(m))/ctot + voff + v(trim)*tstep)/10u))
 RDLAT dec DLAT 1k
 CDLAT DLAT 0 10f
 
 XSEQ RST_N CAL_SKIP STEP DLAT
 + CAL9_2 CAL9_1 CAL9_0 CAL8_2 CAL8_1 CAL8_0 CAL7_2 CAL7_1 CAL7_0 CAL6_2 CAL6_1 CAL6_0 CAL5_2 CAL5_1 CAL5_0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5
 + SIDE CAL_DONE CAL_ERR ACK VDD 0 cal_seq
 * ACK load: the loop's handshake gate input and its wire.
 CACK ACK 0 5f
@@ -66,19 +69,19 @@ CACK ACK 0 5f
 set num_threads=1
 save VDD STEP ACK CAL_DONE CAL_ERR c5 c6 c7 c8 c9 trim TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5 SIDE
 * Time step 20 ps, largest step 50 ps: with the default largest step, tran 10p stopped with
-* "Timestep too small" at 480.345 ns (see docs/notes/digital.md).
+* "Timestep too small" at 480.345 ns (design notes, section Sequencer, d_cosim cell and model).
 tran 20p 760n 0 50p
 * Expected results (see the header) and the supply, as vectors for the checks below.
-let exp_trim = 19
+let exp_trim = -25
 let exp_c5 = 3
 let exp_c6 = 5
 let exp_c7 = 3
 let exp_c8 = 5
-let exp_c9 = 5
+let exp_c9 = 4
 let exp_comparisons = 64
 meas tran vdd_v find v(VDD) at=1n
 let h = 0.5*vdd_v
-* ---- Reset with STEP idle (t = 4 ns): codes 100, trim 32, TK = OK = 0, SIDE, ACK, DONE, ERR low.
+* ---- Reset with STEP idle (t = 4 ns): codes 100, trim 0 steps, TK = OK = 0, SIDE, ACK, DONE, ERR low.
 meas tran r_c5 find v(c5) at=4n
 meas tran r_c9 find v(c9) at=4n
 meas tran r_trim find v(trim) at=4n
@@ -92,13 +95,13 @@ end
 meas tran r_c6 find v(c6) at=4n
 meas tran r_c7 find v(c7) at=4n
 meas tran r_c8 find v(c8) at=4n
-let seq_cosim_reset_ok = (abs(r_c5 - 4) lt 0.1) & (abs(r_c6 - 4) lt 0.1) & (abs(r_c7 - 4) lt 0.1) & (abs(r_c8 - 4) lt 0.1) & (abs(r_c9 - 4) lt 0.1) & (abs(r_trim - 32) lt 0.1) & (r_done lt 0.1*vdd_v) & (r_ack lt 0.1*vdd_v) & (r_tkok eq 0)
-* ---- CAL_SKIP path: DONE after the first STEP (10 ns), no ACK toggle, codes 100, trim 32.
+let seq_cosim_reset_ok = (abs(r_c5 - 4) lt 0.1) & (abs(r_c6 - 4) lt 0.1) & (abs(r_c7 - 4) lt 0.1) & (abs(r_c8 - 4) lt 0.1) & (abs(r_c9 - 4) lt 0.1) & (abs(r_trim) lt 0.1) & (r_done lt 0.1*vdd_v) & (r_ack lt 0.1*vdd_v) & (r_tkok eq 0)
+* ---- CAL_SKIP path: DONE after the first STEP (10 ns), no ACK toggle, codes 100, trim 0 steps.
 meas tran s_done find v(CAL_DONE) at=22n
 meas tran s_ack_max max v(ACK) from=5n to=25n
 meas tran s_c9 find v(c9) at=22n
 meas tran s_trim find v(trim) at=22n
-let seq_cosim_skip_ok = (s_done gt 0.9*vdd_v) & (s_ack_max lt 0.1*vdd_v) & (abs(s_c9 - 4) lt 0.1) & (abs(s_trim - 32) lt 0.1)
+let seq_cosim_skip_ok = (s_done gt 0.9*vdd_v) & (s_ack_max lt 0.1*vdd_v) & (abs(s_c9 - 4) lt 0.1) & (abs(s_trim) lt 0.1)
 * ---- Full calibration from 40 ns: final state at 750 ns.
 meas tran f_done find v(CAL_DONE) at=750n
 meas tran f_err find v(CAL_ERR) at=750n

@@ -6,9 +6,10 @@
 * ff_1p32V_125C); top_leak_at_v: the plate voltage where it occurs; top_leak_meas_ok: 1 when the sweep ran.
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
+Vref vref 0 {vref}
 Vtsw topsw 0 0
 Vtop top 0 0
-XTS top vcm topsw vdd 0 top_switch
+XTS top vcm vref topsw off vdd 0 top_switch
 .csparam vddc={vdd}
 .control
 set num_threads=1

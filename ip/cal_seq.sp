@@ -1,12 +1,15 @@
+* ----------------------------------------------------------------------------------------------------
+* cal_seq: the calibration sequencer as a d_cosim instance with buffers
+* ----------------------------------------------------------------------------------------------------
 * cal_seq: the Leotrim calibration sequencer (rtl/cal_sequencer.sv) as a d_cosim instance of its
 * Verilator model, with bridges and transistor-level sg13g2 output buffers.
 * The model is a shared library built by `make sequencer` into build/rtl/cal_sequencer.so (not committed).
 * Port order of the d_cosim vectors: the Verilator shim maps the FIRST node of a vector port to its MSB,
-* so in_vec = [RST_N CAL_SKIP STEP DLAT] and out_vec lists bit 36 first.
+* so in_vec = [RST_N CAL_SKIP STEP DLAT] and out_vec lists bit 37 first.
 * The bridges use ground as their reference: VSS must be the deck's ground.
 .subckt cal_seq RST_N CAL_SKIP STEP DLAT
 + CAL9_2 CAL9_1 CAL9_0 CAL8_2 CAL8_1 CAL8_0 CAL7_2 CAL7_1 CAL7_0 CAL6_2 CAL6_1 CAL6_0 CAL5_2 CAL5_1 CAL5_0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5
 + SIDE CAL_DONE CAL_ERR ACK VDD VSS
 
 * ---- Inputs: analog -> digital. Thresholds fixed at 0.45 / 0.6 V: inside the logic swing from 1.08 to
@@ -23,7 +26,7 @@ aseq_in [RST_N CAL_SKIP STEP DLAT] [d_rst_n d_cal_skip d_step d_dlat] cal_seq_in
 aseq [d_rst_n d_cal_skip d_step d_dlat]
 + [d_phase1 d_phase0 d_ack d_cal_err d_cal_done d_side
 +  d_ok9 d_ok8 d_ok7 d_ok6 d_ok5 d_tk9 d_tk8 d_tk7 d_tk6 d_tk5
-+  d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++  d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 +  d_cal9_2 d_cal9_1 d_cal9_0 d_cal8_2 d_cal8_1 d_cal8_0 d_cal7_2 d_cal7_1 d_cal7_0
 +  d_cal6_2 d_cal6_1 d_cal6_0 d_cal5_2 d_cal5_1 d_cal5_0] cal_seq_rtl
 
@@ -31,12 +34,12 @@ aseq [d_rst_n d_cal_skip d_step d_dlat]
 * the sg13g2 buffer that follows). out_undef at mid-rail: an unknown shows as such.
 aseq_out [d_ack d_cal_err d_cal_done d_side
 +  d_ok9 d_ok8 d_ok7 d_ok6 d_ok5 d_tk9 d_tk8 d_tk7 d_tk6 d_tk5
-+  d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++  d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 +  d_cal9_2 d_cal9_1 d_cal9_0 d_cal8_2 d_cal8_1 d_cal8_0 d_cal7_2 d_cal7_1 d_cal7_0
 +  d_cal6_2 d_cal6_1 d_cal6_0 d_cal5_2 d_cal5_1 d_cal5_0]
 + [a_ack a_cal_err a_cal_done a_side
 +  a_ok9 a_ok8 a_ok7 a_ok6 a_ok5 a_tk9 a_tk8 a_tk7 a_tk6 a_tk5
-+  a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
++  a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
 +  a_cal9_2 a_cal9_1 a_cal9_0 a_cal8_2 a_cal8_1 a_cal8_0 a_cal7_2 a_cal7_1 a_cal7_0
 +  a_cal6_2 a_cal6_1 a_cal6_0 a_cal5_2 a_cal5_1 a_cal5_0] cal_seq_out
 .model cal_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
@@ -60,6 +63,7 @@ XBTK7 TK7 a_tk7 VDD VSS sg13g2_buf_1
 XBTK6 TK6 a_tk6 VDD VSS sg13g2_buf_1
 XBTK5 TK5 a_tk5 VDD VSS sg13g2_buf_1
 * TRIM and bank codes: buf_1, each drives one switch-driver input of the comparator trim or a bank.
+XBTRIM6 TRIM6 a_trim6 VDD VSS sg13g2_buf_1
 XBTRIM5 TRIM5 a_trim5 VDD VSS sg13g2_buf_1
 XBTRIM4 TRIM4 a_trim4 VDD VSS sg13g2_buf_1
 XBTRIM3 TRIM3 a_trim3 VDD VSS sg13g2_buf_1

@@ -1,118 +1,161 @@
-* cdac_bank: switches of one calibration bank (0.5/1/2-unit capacitors on plates KA/KB/KC) of one upper
-* capacitor on one side. The capacitors themselves are in cdac_half.
-* UP/DN/MID: the parent capacitor's controls (as cdac_driver); TRK high = sampling VIN; SELi selects
-* capacitor i (KA <- SEL0, KB <- SEL1, KC <- SEL2).
-* Selected: the plate follows its parent: samples VIN while TRK, then VCM/VREF/GND as MID/UP/DN say.
-* Unselected: the plate holds GND in every phase (its GND switch is driven by DN | !SELi) and its sampler
-* is off, so full scale stays 2.0 Vpp at every code. No switch is in series with a capacitor: each plate
-* has its own sampler, its own three switches and its own gating, merged into one NAND2 per switch
-* (custom transistors: a lean bank keeps the whole-ADC simulation within its time budget, design review
-* DR9; 27 transistors a plate).
+* ----------------------------------------------------------------------------------------------------
+* cdac_bank: switches of one upper capacitor's two calibration banks
+* ----------------------------------------------------------------------------------------------------
+* The 0.5-, 1- and 2-unit bank capacitors of one upper capacitor j sit in the array (cdac_array) on
+* plates KPA, KPB, KPC (p side) and KNA, KNB, KNC (n side); SEL0, SEL1, SEL2 select them (code 100 =
+* the 2-unit pair). UP, DN, MID: the parent's controls (p-side convention, as the drivers take them:
+* UP = p side to VREF and n side to GND); TRK high = sampling VIN.
+* Selected, a plate follows its parent: samples VINP (VINN) while TRK, then VCM / VREF / GND as MID /
+* UP / DN say (DN / UP on the n side). Unselected, it holds GND in every phase and its sampler is off,
+* so full scale stays 2.0 Vpp at every code. No switch is in series with a capacitor: each plate has its
+* own sampler, VCM, VREF and GND switches, tied to the plate and to VIN, VCM, VREF or GND.
+* Lean (the whole ADC's simulation time follows its MOS count): the two sides share one gate of MID and
+* SELi and one of TRK and SELi per capacitor size; each VREF switch is two PMOS in series (SELi's next
+* to VREF, UP's or DN's next to the plate, so an unselected plate's inner node sits near GND) and each
+* GND switch two NMOS side by side (DN or UP, and the hold on NOT SELi), so neither needs a gate of its
+* own. 94 MOS for the pair (80 for each side before).
+* Floorplan: the shared gates sit beside the p-side bank pins; the array's n-side pins are about 215 um
+* away, so the 16 nets that reach the n plates (DNB, SELBi, MIDBi, MIDNi, TRKBi, TRKNi) carry an estimated
+* 32 fF of wire each (0.15 fF/um) until the bank is drawn.
 * Accuracy needed: a bank plate carries at most 2 of the 512 units, so a settling error e on it moves
-* the comparator input by e * 2/512 at most: 25 mV of residue is 0.05 LSB. The switch widths below are
-* set for that at ss, -40 C, 1.08 V (the VCM pass at 0.5 V is the weakest: Vgs = 0.58 V).
-* Sampler: transmission gate enabled by TRK & SELi, not bootstrapped (a boosted gate cannot be gated by
-* logic). The plates are at most 2 units (8.7 fF + 2.6 fF wire), so even this switch settles a
-* full-scale step far inside the 19 ns of tracking, and a tracking lag on 2 of 512 units is negligible.
-* Logic devices: NAND2 of 0.5 um NMOS / 0.5 um PMOS, inverters 0.3/0.6 um (each drives one switch gate).
-.subckt cdac_bank KA KB KC VIN UP DN MID TRK SEL0 SEL1 SEL2 VREF VCM VDD VSS
-* shared: DN inverted once for the three GND switches' gating
-XDI1 DNB DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XDI2 DNB DN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-* --- capacitor A (0.5 unit) on KA, selected by SEL0
-* VREF: PMOS 0.3 um, gate NAND(UP, SEL0) (about 5 kOhm at ss: 0.1 ns for 0.5 units)
-XUAN1 UPBA UP nuA VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUAN2 nuA SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUAP1 UPBA UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUAP2 UPBA SEL0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMUA KA UPBA VREF VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-* GND: NMOS 0.6 um, gate DN | !SEL0 = NAND(!DN, SEL0); also holds an unselected plate on GND
-* (wide enough that TRK's and VIN's coupling moves a held plate by well under 1 mV)
-XDAN1 DNGA DNB ndA VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDAN2 ndA SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDAP1 DNGA DNB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDAP2 DNGA SEL0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMDA KA DNGA VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-* VCM: transmission gate NMOS 1.0 um / PMOS 0.5 um, on when MID & SEL0
-XMAN1 MIDBA MID nmA VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMAN2 nmA SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMAP1 MIDBA MID VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMAP2 MIDBA SEL0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMIAN MIDNA MIDBA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XMIAP MIDNA MIDBA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-XMVNA KA MIDNA VCM VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMVPA KA MIDBA VCM VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* sampler: transmission gate NMOS 1.0 um / PMOS 2.0 um, on when TRK & SEL0
-XTAN1 TRKBA TRK ntA VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTAN2 ntA SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTAP1 TRKBA TRK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTAP2 TRKBA SEL0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTIAN TRKNA TRKBA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XTIAP TRKNA TRKBA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-XMSNA KA TRKNA VIN VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMSPA KA TRKBA VIN VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* --- capacitor B (1 unit) on KB, selected by SEL1
-* VREF: PMOS 0.4 um, gate NAND(UP, SEL1) (about 5 kOhm at ss: 0.1 ns for 1 units)
-XUBN1 UPBB UP nuB VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUBN2 nuB SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUBP1 UPBB UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUBP2 UPBB SEL1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMUB KB UPBB VREF VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-* GND: NMOS 1.0 um, gate DN | !SEL1 = NAND(!DN, SEL1); also holds an unselected plate on GND
-* (wide enough that TRK's and VIN's coupling moves a held plate by well under 1 mV)
-XDBN1 DNGB DNB ndB VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDBN2 ndB SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDBP1 DNGB DNB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDBP2 DNGB SEL1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMDB KB DNGB VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* VCM: transmission gate NMOS 2.0 um / PMOS 1.0 um, on when MID & SEL1
-XMBN1 MIDBB MID nmB VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMBN2 nmB SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMBP1 MIDBB MID VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMBP2 MIDBB SEL1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMIBN MIDNB MIDBB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XMIBP MIDNB MIDBB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-XMVNB KB MIDNB VCM VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMVPB KB MIDBB VCM VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* sampler: transmission gate NMOS 1.0 um / PMOS 2.0 um, on when TRK & SEL1
-XTBN1 TRKBB TRK ntB VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTBN2 ntB SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTBP1 TRKBB TRK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTBP2 TRKBB SEL1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTIBN TRKNB TRKBB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XTIBP TRKNB TRKBB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-XMSNB KB TRKNB VIN VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMSPB KB TRKBB VIN VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* --- capacitor C (2 units) on KC, selected by SEL2
-* VREF: PMOS 0.6 um, gate NAND(UP, SEL2) (about 5 kOhm at ss: 0.1 ns for 2 units)
-XUCN1 UPBC UP nuC VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUCN2 nuC SEL2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUCP1 UPBC UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XUCP2 UPBC SEL2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMUC KC UPBC VREF VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-* GND: NMOS 2.0 um, gate DN | !SEL2 = NAND(!DN, SEL2); also holds an unselected plate on GND
-* (wide enough that TRK's and VIN's coupling moves a held plate by well under 1 mV)
-XDCN1 DNGC DNB ndC VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDCN2 ndC SEL2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDCP1 DNGC DNB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDCP2 DNGC SEL2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMDC KC DNGC VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* VCM: transmission gate NMOS 4.0 um / PMOS 2.0 um, on when MID & SEL2
-XMCN1 MIDBC MID nmC VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMCN2 nmC SEL2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMCP1 MIDBC MID VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMCP2 MIDBC SEL2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMICN MIDNC MIDBC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XMICP MIDNC MIDBC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-XMVNC KC MIDNC VCM VSS sg13_lv_nmos w=4.0u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMVPC KC MIDBC VCM VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* sampler: transmission gate NMOS 2.0 um / PMOS 4.0 um, on when TRK & SEL2
-XTCN1 TRKBC TRK ntC VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTCN2 ntC SEL2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTCP1 TRKBC TRK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTCP2 TRKBC SEL2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XTICN TRKNC TRKBC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XTICP TRKNC TRKBC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.8u ps=1.8u
-XMSNC KC TRKNC VIN VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMSPC KC TRKBC VIN VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* the comparator input by e * 2/512 at most: 10 mV of residue is 0.04 LSB. The drawn array loads each
+* bank plate with 12-32 fF of wiring besides its MIM (the A and B plates relatively most), and the VCM
+* pass at 0.5 V is the weakest path (Vgs = 0.58 V at ss_1p08V_m40C): the widths below are set for
+* those loads (bank_track at the three corners).
+.subckt cdac_bank KPA KPB KPC KNA KNB KNC VINP VINN UP DN MID TRK SEL0 SEL1 SEL2 VREF VCM VDD VSS
+* parent's controls inverted for the VREF stacks: p side takes NOT UP, n side NOT DN (DNB crosses)
+XUIN UPB UP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XUIP UPB UP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XDIN DNB DN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XDIP DNB DN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XWDNB DNB VSS cparasitic c=32f
+*
+* capacitor A (0.5 unit), selected by SEL0
+* shared gates: SELB0 = NOT SEL0; MIDB0 = NAND(MID, SEL0), MIDN0 its inverse; TRKB0 = NAND(TRK,
+* SEL0), TRKN0 its inverse (NAND 1/1 um, inverter 0.6/1.2 um: each drives two plates' switch
+* gates and the wire to the n side)
+XSIAN SELB0 SEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XSIAP SELB0 SEL0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMAN1 MIDB0 MID nmA VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMAN2 nmA SEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMAP1 MIDB0 MID VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMAP2 MIDB0 SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMIAN MIDN0 MIDB0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMIAP MIDN0 MIDB0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XTAN1 TRKB0 TRK ntA VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTAN2 ntA SEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTAP1 TRKB0 TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTAP2 TRKB0 SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTIAN TRKN0 TRKB0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XTIAP TRKN0 TRKB0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XWSELB0 SELB0 VSS cparasitic c=32f
+XWMIDB0 MIDB0 VSS cparasitic c=32f
+XWMIDN0 MIDN0 VSS cparasitic c=32f
+XWTRKB0 TRKB0 VSS cparasitic c=32f
+XWTRKN0 TRKN0 VSS cparasitic c=32f
+* p plate: VREF two PMOS 0.6 um in series; GND NMOS 0.6 um on DN and 1.2 um on SELB0 (the hold);
+* VCM transmission gate NMOS 2.5 / PMOS 1.25 um; sampler NMOS 1.5 / PMOS 3 um
+XUPA1 mPA SELB0 VREF VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XUPA2 KPA UPB mPA VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XDPA1 KPA DN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XDPA2 KPA SELB0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XVPAN KPA MIDN0 VCM VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+XVPAP KPA MIDB0 VCM VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.362p as=0.362p pd=3.08u ps=3.08u
+XSPAN KPA TRKN0 VINP VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XSPAP KPA TRKB0 VINP VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+* n plate: the same, VREF on DN and GND on UP
+XUNA1 mNA SELB0 VREF VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XUNA2 KNA DNB mNA VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XDNA1 KNA UP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XDNA2 KNA SELB0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XVNAN KNA MIDN0 VCM VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+XVNAP KNA MIDB0 VCM VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.362p as=0.362p pd=3.08u ps=3.08u
+XSNAN KNA TRKN0 VINN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XSNAP KNA TRKB0 VINN VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+*
+* capacitor B (1 unit), selected by SEL1
+* shared gates: SELB1 = NOT SEL1; MIDB1 = NAND(MID, SEL1), MIDN1 its inverse; TRKB1 = NAND(TRK,
+* SEL1), TRKN1 its inverse (NAND 1/1 um, inverter 0.6/1.2 um: each drives two plates' switch
+* gates and the wire to the n side)
+XSIBN SELB1 SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XSIBP SELB1 SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMBN1 MIDB1 MID nmB VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMBN2 nmB SEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMBP1 MIDB1 MID VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMBP2 MIDB1 SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMIBN MIDN1 MIDB1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMIBP MIDN1 MIDB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XTBN1 TRKB1 TRK ntB VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTBN2 ntB SEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTBP1 TRKB1 TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTBP2 TRKB1 SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTIBN TRKN1 TRKB1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XTIBP TRKN1 TRKB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XWSELB1 SELB1 VSS cparasitic c=32f
+XWMIDB1 MIDB1 VSS cparasitic c=32f
+XWMIDN1 MIDN1 VSS cparasitic c=32f
+XWTRKB1 TRKB1 VSS cparasitic c=32f
+XWTRKN1 TRKN1 VSS cparasitic c=32f
+* p plate: VREF two PMOS 0.8 um in series; GND NMOS 1 um on DN and 2 um on SELB1 (the hold);
+* VCM transmission gate NMOS 3 / PMOS 1.5 um; sampler NMOS 2 / PMOS 4 um
+XUPB1 mPB SELB1 VREF VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XUPB2 KPB UPB mPB VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XDPB1 KPB DN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XDPB2 KPB SELB1 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XVPBN KPB MIDN1 VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XVPBP KPB MIDB1 VCM VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XSPBN KPB TRKN1 VINP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XSPBP KPB TRKB1 VINP VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* n plate: the same, VREF on DN and GND on UP
+XUNB1 mNB SELB1 VREF VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XUNB2 KNB DNB mNB VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XDNB1 KNB UP VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XDNB2 KNB SELB1 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XVNBN KNB MIDN1 VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XVNBP KNB MIDB1 VCM VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XSNBN KNB TRKN1 VINN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XSNBP KNB TRKB1 VINN VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+*
+* capacitor C (2 units), selected by SEL2
+* shared gates: SELB2 = NOT SEL2; MIDB2 = NAND(MID, SEL2), MIDN2 its inverse; TRKB2 = NAND(TRK,
+* SEL2), TRKN2 its inverse (NAND 1.5/1.5 um, inverter 1/2 um: each drives two plates' switch
+* gates and the wire to the n side)
+XSICN SELB2 SEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XSICP SELB2 SEL2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMCN1 MIDB2 MID nmC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMCN2 nmC SEL2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMCP1 MIDB2 MID VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMCP2 MIDB2 SEL2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMICN MIDN2 MIDB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMICP MIDN2 MIDB2 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XTCN1 TRKB2 TRK ntC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XTCN2 ntC SEL2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XTCP1 TRKB2 TRK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XTCP2 TRKB2 SEL2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XTICN TRKN2 TRKB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTICP TRKN2 TRKB2 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XWSELB2 SELB2 VSS cparasitic c=32f
+XWMIDB2 MIDB2 VSS cparasitic c=32f
+XWMIDN2 MIDN2 VSS cparasitic c=32f
+XWTRKB2 TRKB2 VSS cparasitic c=32f
+XWTRKN2 TRKN2 VSS cparasitic c=32f
+* p plate: VREF two PMOS 1.2 um in series; GND NMOS 2 um on DN and 4 um on SELB2 (the hold);
+* VCM transmission gate NMOS 4 / PMOS 2 um; sampler NMOS 2 / PMOS 4 um
+XUPC1 mPC SELB2 VREF VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XUPC2 KPC UPB mPC VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XDPC1 KPC DN VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XDPC2 KPC SELB2 VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XVPCN KPC MIDN2 VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XVPCP KPC MIDB2 VCM VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XSPCN KPC TRKN2 VINP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XSPCP KPC TRKB2 VINP VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* n plate: the same, VREF on DN and GND on UP
+XUNC1 mNC SELB2 VREF VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XUNC2 KNC DNB mNC VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XDNC1 KNC UP VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XDNC2 KNC SELB2 VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XVNCN KNC MIDN2 VCM VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XVNCP KNC MIDB2 VCM VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XSNCN KNC TRKN2 VINN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XSNCP KNC TRKB2 VINN VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 .ends cdac_bank

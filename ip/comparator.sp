@@ -1,74 +1,109 @@
-* comparator: Leotrim StrongARM comparator with 6-bit capacitive offset trim and VALID.
+* ------------------------------------------------------------------------------------------------
+* comparator: Leotrim StrongARM comparator with valid detector and offset-trim switches
+* ------------------------------------------------------------------------------------------------
 * CLKC high = evaluate, low = reset (OUTP = OUTN = VALID = 0).
-* V(INP) > V(INN) -> OUTP rises; else OUTN rises; VALID = OUTP or OUTN.
-* TRIM5..TRIM0: unsigned code T, T = 32 is zero trim; raising T acts as a positive V(INP)-V(INN).
-.subckt comparator INP INN CLKC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VALID VDD VSS
-* clock buffer: CLKC sees one small gate; CK drives the tail (16u) and four reset gates (6u)
+* V(INP) > V(INN) -> OUTP rises; else OUTN rises; VALID = OUTP or OUTN, monotonic within a cycle.
+* INP and INN are the n-side and p-side top plates; the trim capacitors (ip/trim_caps.sp) hang on them
+* and their bottom nets TU5..TU0 (on INP) and TD5..TD0 (on INN) are driven here.
+*
+* Offset trim, 7 bits sign-magnitude: TRIM6 = sign (1: the INP side moves, acting as a positive
+* V(INP) - V(INN)), TRIM5..TRIM0 = magnitude M (0..63). Trim offset = (TRIM6 ? +M : -M) x step,
+* step = Cu/6 x VREF / C_top (bridge ratio in ip/trim_caps.sp), about 0.27 mV on 2.7 pF plates.
+* From the sequencer's offset-binary code T (0..127, zero trim at 64):
+*   TRIM6 = T[6];  M = T[6] ? T[5:0] : min(64 - T, 63)   (two's-complement negation, clamped)
+* so the trim is (T - 64) x step for T = 1..127, and T = 0 gives the same as T = 1 (a flat step on
+* the rail, where the search saturates and CAL_ERR is set).
+* TMV low: every trim bottom net rests on GND (strong NMOS, gate at VDD, at every corner).
+* TMV high: the nets of the selected bits of the signed side go to VREF (PMOS, |Vgs| = VREF), the
+* others stay on GND. TMV must rise only after both top switches are sensed off and settle before
+* CLKC: the trim settles to 0.1 step in 0.92 ns at ss (comp_trim ss, trim_move_ns; worst at M = 31),
+* and is back within 0.1 step of zero 1.29 ns after TMV falls (trim_return_ns).
+* The trim code may change only while TMV is low.
+.subckt comparator INP INN CLKC TMV TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VALID
++ TU5 TU4 TU3 TU2 TU1 TU0 TD5 TD4 TD3 TD2 TD1 TD0 VREF VDD VSS
+* clock: CLKC sees one small gate; CK drives the tail (6u), four reset gates (6u) and the follower
 XCK1 CKB CLKC VDD VSS sg13g2_inv_2
 XCK2 CK  CKB  VDD VSS sg13g2_inv_4
-XC  INP INN CK DP DN XA XB VDD VSS comp_core
-* trim bank, differential: bit i puts 2^i unit MOS capacitors on DP when TRIMi = 0 and on DN when
-* TRIMi = 1, so DP + DN carry a constant load and the imbalance is linear in T.
-* Unit: NMOS, gate on the node, source/drain on the bit line. Bit line at VSS: channel inverted
-* (node > Vth during integration), full gate capacitance. Bit line at VDD: channel off, overlap only.
-* Raising T moves capacitance from DP to DN: DN falls slower, acts as a positive V(INP)-V(INN).
-* Unit W=0.15u L=0.13u (kit minimum): the smallest switched capacitance, see design notes.
-* bit lines: each bank group has its own driver, a unit inverter (NMOS 0.3u, PMOS 0.45u) times 2^i,
-* so every unit capacitor sees the same driver resistance (the same R*C) and the displacement current
-* of the integrating node does not unbalance the binary weights (one inv_1 for the 32-unit group put
-* 0.5 mV offset and a reversal at the 31/32 carry at ff, 125 C). TA = TRIM drives DP's bank through
-* a small inverter and a driver, TB = not TRIM drives DN's bank through a driver of the same size.
-XI0 TR0 TRIM0 VDD VSS sg13g2_inv_1
-XI1 TR1 TRIM1 VDD VSS sg13g2_inv_1
-XI2 TR2 TRIM2 VDD VSS sg13g2_inv_1
-XI3 TR3 TRIM3 VDD VSS sg13g2_inv_1
-XI4 TR4 TRIM4 VDD VSS sg13g2_inv_1
-XI5 TR5 TRIM5 VDD VSS sg13g2_inv_1
-XAN0 TA0 TR0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XAP0 TA0 TR0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XAN1 TA1 TR1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XAP1 TA1 TR1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=2  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XAN2 TA2 TR2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XAP2 TA2 TR2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=4  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XAN3 TA3 TR3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XAP3 TA3 TR3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=8  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XAN4 TA4 TR4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XAP4 TA4 TR4 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=16 ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XAN5 TA5 TR5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XAP5 TA5 TR5 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=32 ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XBN0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XBP0 TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XBN1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XBP1 TB1 TRIM1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=2  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XBN2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XBP2 TB2 TRIM2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=4  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XBN3 TB3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XBP3 TB3 TRIM3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=8  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XBN4 TB4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XBP4 TB4 TRIM4 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=16 ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XBN5 TB5 TRIM5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XBP5 TB5 TRIM5 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=32 ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XP0 TA0 DP TA0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP1 TA1 DP TA1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP2 TA2 DP TA2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP3 TA3 DP TA3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP4 TA4 DP TA4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP5 TA5 DP TA5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XN0 TB0 DN TB0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XN1 TB1 DN TB1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XN2 TB2 DN TB2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XN3 TB3 DN TB3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XN4 TB4 DN TB4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XN5 TB5 DN TB5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* centring: one unit always on at DP, one always off at DN, so the imbalance is 2(T-32) units
-XPC VSS DP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNC VDD DN VDD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* output inverters: XA falls when INP > INN. Equal widths (NMOS about 2.5x stronger) put the trip
-* point below VDD/2, so the common-mode drop of XA/XB before regeneration does not lift both outputs.
-XOP OUTP XA VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XON OUTP XA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XNP OUTN XB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XNN OUTN XB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* VALID after OUTP/OUTN by one OR gate, so the decision is settled when VALID rises
+* dummies' clock CKD = CK less one NMOS threshold: the dummies' channel vanishes as CK passes the
+* tail's turn-on, the instant the pair's channel forms (the same threshold at every corner). 4u: fast
+* enough to follow CK's edge; XF2 holds CKD low in reset (0.3u, only the dummies' gate charge)
+XF1  VDD  CK  CKD VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XF2  CKD  CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XC  INP INN CK CKD DP DN XA XB VDD VSS comp_core
+* output inverters: XA falls when INP > INN. NMOS 2u against PMOS 1u (about 5x stronger) puts the
+* trip point well below VDD/2, under the level to which XA/XB fall together before the latch
+* regenerates, so the common-mode fall lifts neither output (design review R3; comp_delay rows)
+XOP OUTP XA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XON OUTP XA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XNP OUTN XB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNN OUTN XB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* VALID: OR of the outputs; it rises once per evaluation, when the first output has decided
 XV VALID OUTP OUTN VDD VSS sg13g2_or2_2
+* trim control: SUB/SDB low = that side's selected bits move (TMV and sign)
+XT6I T6B TRIM6 VDD VSS sg13g2_inv_1
+XSU SUB TMV TRIM6 VDD VSS sg13g2_nand2_2
+XSD SDB TMV T6B VDD VSS sg13g2_nand2_2
+XT5I T5B TRIM5 VDD VSS sg13g2_inv_1
+XT4I T4B TRIM4 VDD VSS sg13g2_inv_1
+XT3I T3B TRIM3 VDD VSS sg13g2_inv_1
+XT2I T2B TRIM2 VDD VSS sg13g2_inv_1
+XT1I T1B TRIM1 VDD VSS sg13g2_inv_1
+XT0I T0B TRIM0 VDD VSS sg13g2_inv_1
+* trim drivers: a NOR2 per bit and side, its pull-up from VREF (series PMOS, source and well on
+* VREF: |Vgs| = VREF at every supply) and its pull-down to GND. Bit k carries 2^k units behind the
+* bridge; widths scale with 2^k (PMOS 0.25u, NMOS 0.03u a unit, kit minimum below) so every bit has
+* about the same R*C and no carry is late. The pull-down also holds the resting bits' nets while the
+* moving bits lift the bridge's middle node: at 0.01u a unit, bit 5's net rose with it and M = 31
+* read 0.18 mV (0.65 step) high at ss before CLKC (comp_trim, ss). SUB/SDB drive about 18u of gate
+* (nand2_2).
+* TU: INP side (acts as +V(INP)-V(INN)), moves when TMV and TRIM6
+XPU5A XU5 SUB VREF VREF sg13_lv_pmos w=8u l=0.13u ng=2
+XPU5B TU5 T5B XU5 VREF sg13_lv_pmos w=8u l=0.13u ng=2
+XNU5A TU5 SUB VSS VSS sg13_lv_nmos w=0.96u l=0.13u
+XNU5B TU5 T5B VSS VSS sg13_lv_nmos w=0.96u l=0.13u
+XPU4A XU4 SUB VREF VREF sg13_lv_pmos w=4u l=0.13u
+XPU4B TU4 T4B XU4 VREF sg13_lv_pmos w=4u l=0.13u
+XNU4A TU4 SUB VSS VSS sg13_lv_nmos w=0.48u l=0.13u
+XNU4B TU4 T4B VSS VSS sg13_lv_nmos w=0.48u l=0.13u
+XPU3A XU3 SUB VREF VREF sg13_lv_pmos w=2u l=0.13u
+XPU3B TU3 T3B XU3 VREF sg13_lv_pmos w=2u l=0.13u
+XNU3A TU3 SUB VSS VSS sg13_lv_nmos w=0.24u l=0.13u
+XNU3B TU3 T3B VSS VSS sg13_lv_nmos w=0.24u l=0.13u
+XPU2A XU2 SUB VREF VREF sg13_lv_pmos w=1u l=0.13u
+XPU2B TU2 T2B XU2 VREF sg13_lv_pmos w=1u l=0.13u
+XNU2A TU2 SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNU2B TU2 T2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPU1A XU1 SUB VREF VREF sg13_lv_pmos w=0.5u l=0.13u
+XPU1B TU1 T1B XU1 VREF sg13_lv_pmos w=0.5u l=0.13u
+XNU1A TU1 SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNU1B TU1 T1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPU0A XU0 SUB VREF VREF sg13_lv_pmos w=0.3u l=0.13u
+XPU0B TU0 T0B XU0 VREF sg13_lv_pmos w=0.3u l=0.13u
+XNU0A TU0 SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNU0B TU0 T0B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* TD: INN side (acts as -V(INP)+V(INN)), moves when TMV and not TRIM6
+XPD5A XD5 SDB VREF VREF sg13_lv_pmos w=8u l=0.13u ng=2
+XPD5B TD5 T5B XD5 VREF sg13_lv_pmos w=8u l=0.13u ng=2
+XND5A TD5 SDB VSS VSS sg13_lv_nmos w=0.96u l=0.13u
+XND5B TD5 T5B VSS VSS sg13_lv_nmos w=0.96u l=0.13u
+XPD4A XD4 SDB VREF VREF sg13_lv_pmos w=4u l=0.13u
+XPD4B TD4 T4B XD4 VREF sg13_lv_pmos w=4u l=0.13u
+XND4A TD4 SDB VSS VSS sg13_lv_nmos w=0.48u l=0.13u
+XND4B TD4 T4B VSS VSS sg13_lv_nmos w=0.48u l=0.13u
+XPD3A XD3 SDB VREF VREF sg13_lv_pmos w=2u l=0.13u
+XPD3B TD3 T3B XD3 VREF sg13_lv_pmos w=2u l=0.13u
+XND3A TD3 SDB VSS VSS sg13_lv_nmos w=0.24u l=0.13u
+XND3B TD3 T3B VSS VSS sg13_lv_nmos w=0.24u l=0.13u
+XPD2A XD2 SDB VREF VREF sg13_lv_pmos w=1u l=0.13u
+XPD2B TD2 T2B XD2 VREF sg13_lv_pmos w=1u l=0.13u
+XND2A TD2 SDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XND2B TD2 T2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPD1A XD1 SDB VREF VREF sg13_lv_pmos w=0.5u l=0.13u
+XPD1B TD1 T1B XD1 VREF sg13_lv_pmos w=0.5u l=0.13u
+XND1A TD1 SDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XND1B TD1 T1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPD0A XD0 SDB VREF VREF sg13_lv_pmos w=0.3u l=0.13u
+XPD0B TD0 T0B XD0 VREF sg13_lv_pmos w=0.3u l=0.13u
+XND0A TD0 SDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XND0B TD0 T0B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends comparator

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------------
+# calibration.py: the start-up trim and bank searches, as the sequencer runs them
+# ----------------------------------------------------------------------------------------------------
 """Leotrim start-up calibration: the comparator trim search and the bank searches, as the sequencer
 (rtl/cal_sequencer.sv) runs them, on given CDAC capacitances.
 
@@ -8,7 +11,7 @@ Array of one half (units of the unit capacitor; any unit works, only ratios matt
     a top-plate parasitic C_top to ground.
 Unselected bank capacitors hold their bottom plates at GND: they only load the top plate.
 
-Trim search (zero input, every plate on VCM): a 6-step binary search, MSB first. Bit i is set
+Trim search (zero input, every plate on VCM): a 7-step binary search, MSB first. Bit i is set
 tentatively; if the comparator then decides DLAT = 1, the trim is too high and bit i is cleared.
 
 Bank test of capacitor k (full VREF swing), SIDE = 0:
@@ -18,7 +21,7 @@ Bank test of capacitor k (full VREF swing), SIDE = 0:
     with S_k = C_k + bank_k(code) and C_tot the whole top-plate capacitance of that half, and
         step = V(top_n) - V(top_p) = VREF [ (B_k,n - S_k,n) / C_tot,n + (B_k,p - S_k,p) / C_tot,p ].
     SIDE = 1 exchanges the roles of the halves, so its step is the negative of that.
-    DLAT = (step + offset + (trim - 32) * trim_step + noise > 0).
+    DLAT = (step + offset + trim_steps(trim) * trim_step + noise > 0), trim_steps(T) = T - 64 (T = 0 as 1).
 The code of bank k rises from 000; the search result is the first code at which DLAT leaves the
 polarity that it had at 000 by design (1 for SIDE = 0, 0 for SIDE = 1), 8 if it never does.
 The bank keeps round((a + b - 1) / 2), a tie rounded towards 4, clipped to 0..7 (bank_code()).
@@ -35,8 +38,9 @@ DUMMY_UNITS = 1.0
 BANK_UNITS = (0.5, 1.0, 2.0)          # bank capacitor selected by code bit 0, 1, 2
 CALIBRATED = (5, 6, 7, 8, 9)          # search order: MSB-4 up to the MSB
 BANK_NOMINAL = 4                      # code 100 = 2 units
-TRIM_ZERO = 32                        # trim code 100000 = no trim
-TRIM_BITS = 6
+TRIM_ZERO = 64                        # trim code 1000000 = no trim
+TRIM_BITS = 7
+TRIM_MAX = (1 << TRIM_BITS) - 1
 
 
 @dataclass
@@ -84,6 +88,20 @@ class Half:
         return b + sum(self.bank_selected(j, codes[j]) for j in CALIBRATED if j < k)
 
 
+def trim_steps(trim: int) -> int:
+    """The trim's offset in steps for the search code T: T - 64, with T = 0 acting as T = 1 (the
+    comparator's sign-magnitude trim reaches -63 and +63 steps)."""
+    return max(trim, 1) - TRIM_ZERO
+
+
+def trim_code(trim: int) -> int:
+    """The 7-bit sign-magnitude code that the sequencer puts out for the search code T: bit 6 = T[6],
+    bits 5..0 = T[5:0] when T >= 64, else min(64 - T, 63)."""
+    if trim >= TRIM_ZERO:
+        return trim
+    return min(TRIM_ZERO - trim, 63)
+
+
 def nominal_codes() -> dict[int, int]:
     return {k: BANK_NOMINAL for k in CALIBRATED}
 
@@ -108,7 +126,7 @@ def bank_test_step(p: Half, n: Half, k: int, codes: dict[int, int], side: int, v
 
 @dataclass
 class Comparator:
-    """DLAT = (input + offset + (trim - 32) * trim_step + noise > 0); input = V(top_n) - V(top_p)."""
+    """DLAT = (input + offset + trim_steps(trim) * trim_step + noise > 0); input = V(top_n) - V(top_p)."""
 
     offset: float = 0.0
     trim_step: float = 1e-3
@@ -116,7 +134,7 @@ class Comparator:
     rng: np.random.Generator | None = None
 
     def decide(self, v_in: float, trim: int) -> int:
-        v = v_in + self.offset + (trim - TRIM_ZERO) * self.trim_step
+        v = v_in + self.offset + trim_steps(trim) * self.trim_step
         if self.noise > 0:
             if self.rng is None:
                 raise ValueError("comparator noise needs a seeded numpy Generator (rng)")
@@ -180,7 +198,7 @@ def calibrate(p: Half, n: Half, offset: float = 0.0, trim_step: float = 1e-3, vr
     trim = trim_search(comp, trace)
     codes = nominal_codes()
     banks: dict[int, tuple[int, int, int]] = {}
-    err = False
+    err = trim in (0, TRIM_MAX)          # a saturated trim search sets CAL_ERR as the sequencer does
     for k in CALIBRATED:
         # Banks below k hold their final codes, k is searched, banks above hold 100.
         a = bank_search(p, n, k, codes, 0, comp, trim, vref, trace)

@@ -1,6 +1,8 @@
-// cal_sequencer: start-up calibration sequencer of the Leotrim SAR ADC.
+// ----------------------------------------------------------------------------------------------------
+// cal_sequencer: start-up calibration sequencer of the Leotrim SAR ADC
+// ----------------------------------------------------------------------------------------------------
 //
-// After reset it trims the comparator offset (6-step binary search at zero input), then
+// After reset it trims the comparator offset (7-step binary search at zero input), then
 // calibrates the bank of each upper capacitor k = 5, 6, 7, 8, 9 (MSB-4 up to the MSB): capacitor k
 // against everything below it plus the dummy, full VREF swing, searched twice with the CDAC halves
 // exchanged (SIDE = 0 gives a, SIDE = 1 gives b); the bank keeps round((a + b - 1) / 2), a tie
@@ -12,11 +14,14 @@
 //
 // One input vector and one output vector, because ngspice's vlnggen reorders scalar ports.
 //   in_vec  = {RST_N, CAL_SKIP, STEP, DLAT}
-//   out_vec = {PHASE[1:0], ACK, CAL_ERR, CAL_DONE, SIDE, OK[9:5], TK[9:5], TRIM[5:0],
+//   out_vec = {PHASE[1:0], ACK, CAL_ERR, CAL_DONE, SIDE, OK[9:5], TK[9:5], TRIM[6:0],
 //              CAL9, CAL8, CAL7, CAL6, CAL5}                      (CALk = 3-bit bank code)
+// TRIM is the comparator's sign-magnitude code of the search code T (offset binary, zero trim at 64):
+//   TRIM[6] = T[6];  TRIM[5:0] = T[6] ? T[5:0] : min(64 - T, 63)
+// so the trim acts as (T - 64) trim steps for T = 1..127; T = 0 acts as T = 1 (the search's rail).
 module cal_sequencer (
     input  logic [3:0]  in_vec,
-    output logic [36:0] out_vec
+    output logic [37:0] out_vec
 );
 
   // ---- Inputs
@@ -33,12 +38,12 @@ module cal_sequencer (
   localparam logic [1:0] PH_DONE = 2'd3;  // calibration finished (or skipped)
 
   localparam logic [2:0] BANK_NOMINAL = 3'b100;   // 2 units: the design value of every bank
-  localparam logic [5:0] TRIM_ZERO    = 6'b100000; // 32 = zero trim
+  localparam logic [6:0] TRIM_ZERO    = 7'b1000000; // 64 = zero trim
 
   // ---- State (every flop is reset by RST_N)
   logic [1:0]  phase_q;
-  logic [5:0]  trim_q;        // trim code under test (decided bits, tentative bit, zeros below)
-  logic [2:0]  tbit_q;        // trim bit under test, 5 down to 0
+  logic [6:0]  trim_q;        // trim code under test (decided bits, tentative bit, zeros below)
+  logic [2:0]  tbit_q;        // trim bit under test, 6 down to 0
   logic [2:0]  kidx_q;        // capacitor under test: 0..4 for k = 5..9
   logic        side_q;        // 0: first search (a), 1: exchanged search (b)
   logic [2:0]  code_q;        // bank code under test
@@ -77,7 +82,9 @@ module cal_sequencer (
 
   // Trim: a positive decision at zero input means the trim is too high, so the bit under test
   // is cleared; then the next bit down is set tentatively.
-  logic [5:0] trim_decided, trim_next;
+  logic [6:0] trim_decided, trim_next;
+  logic       trim_sat;       // the search ended on a rail: the offset may lie beyond the trim's range
+  assign trim_sat = (trim_decided == 7'd0) || (trim_decided == 7'd127);
   always_comb begin
     trim_decided = trim_q;
     if (dlat) trim_decided[tbit_q] = 1'b0;
@@ -93,7 +100,7 @@ module cal_sequencer (
   initial begin
     phase_q = PH_IDLE;
     trim_q  = TRIM_ZERO;
-    tbit_q  = 3'd5;
+    tbit_q  = 3'd6;
     kidx_q  = 3'd0;
     side_q  = 1'b0;
     code_q  = 3'd0;
@@ -108,7 +115,7 @@ module cal_sequencer (
     if (!rst_n) begin
       phase_q <= PH_IDLE;
       trim_q  <= TRIM_ZERO;
-      tbit_q  <= 3'd5;
+      tbit_q  <= 3'd6;
       kidx_q  <= 3'd0;
       side_q  <= 1'b0;
       code_q  <= 3'd0;
@@ -124,7 +131,7 @@ module cal_sequencer (
           end else begin
             phase_q <= PH_TRIM;                 // first comparison: TRIM = 100000 at zero input
             trim_q  <= TRIM_ZERO;
-            tbit_q  <= 3'd5;
+            tbit_q  <= 3'd6;
             ack_q   <= ~ack_q;
           end
         end
@@ -135,8 +142,9 @@ module cal_sequencer (
             tbit_q <= tbit_q - 3'd1;
           end else begin
             trim_q  <= trim_decided;            // trim final; first bank comparison starts
+            if (trim_sat) err_q <= 1'b1;        // a saturated trim search is reported too
 `ifndef SYNTHESIS
-            $display("CALSEQ trim=%0d", trim_decided);
+            $display("CALSEQ trim=%0d sat=%0d", trim_decided, trim_sat);
 `endif
             phase_q <= PH_BANK;
             kidx_q  <= 3'd0;
@@ -202,13 +210,23 @@ module cal_sequencer (
   assign out_vec[8:6]   = cal_out[2];                  // CAL7 (62)
   assign out_vec[11:9]  = cal_out[3];                  // CAL8 (126)
   assign out_vec[14:12] = cal_out[4];                  // CAL9 (254, MSB)
-  assign out_vec[20:15] = trim_q;                      // TRIM[5:0]
-  assign out_vec[25:21] = tk;                          // TK9..TK5 (bit 21 = TK5)
-  assign out_vec[30:26] = ok;                          // OK9..OK5 (bit 26 = OK5)
-  assign out_vec[31]    = testing & side_q;            // SIDE
-  assign out_vec[32]    = (phase_q == PH_DONE);        // CAL_DONE
-  assign out_vec[33]    = err_q;                       // CAL_ERR
-  assign out_vec[34]    = ack_q;                       // ACK
-  assign out_vec[36:35] = phase_q;                     // PHASE
+  // ---- Trim code for the comparator: sign-magnitude of trim_q - 64, the magnitude clamped to 63.
+  logic [5:0] trim_neg;        // 64 - trim_q for trim_q = 1..63 (6-bit negation)
+  logic [6:0] trim_sm;
+  assign trim_neg = 6'd0 - trim_q[5:0];
+  always_comb begin
+    if (trim_q[6])              trim_sm = {1'b1, trim_q[5:0]};
+    else if (trim_q == 7'd0)    trim_sm = {1'b0, 6'd63};
+    else                        trim_sm = {1'b0, trim_neg};
+  end
+
+  assign out_vec[21:15] = trim_sm;                     // TRIM[6:0], sign-magnitude
+  assign out_vec[26:22] = tk;                          // TK9..TK5 (bit 22 = TK5)
+  assign out_vec[31:27] = ok;                          // OK9..OK5 (bit 27 = OK5)
+  assign out_vec[32]    = testing & side_q;            // SIDE
+  assign out_vec[33]    = (phase_q == PH_DONE);        // CAL_DONE
+  assign out_vec[34]    = err_q;                       // CAL_ERR
+  assign out_vec[35]    = ack_q;                       // ACK
+  assign out_vec[37:36] = phase_q;                     // PHASE
 
 endmodule

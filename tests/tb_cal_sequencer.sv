@@ -1,3 +1,6 @@
+// ----------------------------------------------------------------------------------------------------
+// tb_cal_sequencer: Icarus testbench of the calibration sequencer
+// ----------------------------------------------------------------------------------------------------
 // Self-checking Icarus testbench of rtl/cal_sequencer.sv, driven by vectors that
 // tests/test_sequencer.py writes from model/calibration.py.
 // Vector file (decimal, one comparison a line): trim c5 c6 c7 c8 c9 k side dlat
@@ -6,15 +9,15 @@
 `timescale 1ns/1ps
 module tb_cal_sequencer;
   logic        rst_n, cal_skip, step, dlat;
-  logic [36:0] out_vec;
+  logic [37:0] out_vec;
   cal_sequencer dut (.in_vec({rst_n, cal_skip, step, dlat}), .out_vec(out_vec));
 
   wire [2:0] cal5 = out_vec[2:0], cal6 = out_vec[5:3], cal7 = out_vec[8:6],
              cal8 = out_vec[11:9], cal9 = out_vec[14:12];
-  wire [5:0] trim = out_vec[20:15];
-  wire [4:0] tk = out_vec[25:21], ok = out_vec[30:26];
-  wire       side = out_vec[31], done = out_vec[32], err = out_vec[33], ack = out_vec[34];
-  wire [1:0] phase = out_vec[36:35];
+  wire [6:0] trim = out_vec[21:15];
+  wire [4:0] tk = out_vec[26:22], ok = out_vec[31:27];
+  wire       side = out_vec[32], done = out_vec[33], err = out_vec[34], ack = out_vec[35];
+  wire [1:0] phase = out_vec[37:36];
 
   integer failures = 0;
   integer fd, n, i, r;
@@ -32,7 +35,7 @@ module tb_cal_sequencer;
     if ($isunknown(out_vec)) fail({when, ": unknown output"});
     if (cal5 !== 3'b100 || cal6 !== 3'b100 || cal7 !== 3'b100 || cal8 !== 3'b100 || cal9 !== 3'b100)
       fail({when, ": bank codes not 100"});
-    if (trim !== 6'd32) fail({when, ": trim not 32"});
+    if (trim !== 7'd64) fail({when, ": trim not 64"});
     if (tk !== 5'b0 || ok !== 5'b0 || side !== 1'b0) fail({when, ": TK/OK/SIDE not 0"});
     if (done !== 1'b0 || err !== 1'b0 || ack !== 1'b0 || phase !== 2'd0) fail({when, ": status not 0"});
   endtask
@@ -68,7 +71,7 @@ module tb_cal_sequencer;
     pulse_step(); step_low();
     if (done !== 1'b1 || phase !== 2'd3) fail("skip: not done after the first STEP");
     if (ack !== 1'b0) fail("skip: ACK toggled");
-    if (cal9 !== 3'b100 || cal5 !== 3'b100 || trim !== 6'd32) fail("skip: codes not nominal");
+    if (cal9 !== 3'b100 || cal5 !== 3'b100 || trim !== 7'd64) fail("skip: codes not nominal");
     if (tk !== 5'b0 || ok !== 5'b0) fail("skip: TK/OK set");
     pulse_step(); step_low();
     if (ack !== 1'b0 || done !== 1'b1) fail("skip: a later STEP changed ACK or DONE");
@@ -96,7 +99,7 @@ module tb_cal_sequencer;
       pulse_step();
       if ($isunknown(out_vec)) fail($sformatf("comparison %0d: unknown output", i));
       if (ack === ack_before) fail($sformatf("comparison %0d: ACK did not toggle", i));
-      if (trim !== v_trim[5:0]) fail($sformatf("comparison %0d: trim %0d, model %0d", i, trim, v_trim));
+      if (trim !== v_trim[6:0]) fail($sformatf("comparison %0d: trim %0d, model %0d", i, trim, v_trim));
       if (cal5 !== v_c5[2:0] || cal6 !== v_c6[2:0] || cal7 !== v_c7[2:0] || cal8 !== v_c8[2:0]
           || cal9 !== v_c9[2:0])
         fail($sformatf("comparison %0d: codes %0d %0d %0d %0d %0d, model %0d %0d %0d %0d %0d", i,
@@ -116,7 +119,7 @@ module tb_cal_sequencer;
     if (done !== 1'b1 || phase !== 2'd3) fail("calibration: not done after the last decision");
     if (ack !== ack_before) fail("calibration: ACK toggled at the end");
     if (tk !== 5'b0 || ok !== 5'b0 || side !== 1'b0) fail("calibration: TK/OK/SIDE not 0 when done");
-    if (trim !== f_trim[5:0]) fail($sformatf("final trim %0d, model %0d", trim, f_trim));
+    if (trim !== f_trim[6:0]) fail($sformatf("final trim %0d, model %0d", trim, f_trim));
     if (cal5 !== f_c5[2:0] || cal6 !== f_c6[2:0] || cal7 !== f_c7[2:0] || cal8 !== f_c8[2:0] || cal9 !== f_c9[2:0])
       fail($sformatf("final codes %0d %0d %0d %0d %0d, model %0d %0d %0d %0d %0d",
                      cal5, cal6, cal7, cal8, cal9, f_c5, f_c6, f_c7, f_c8, f_c9));

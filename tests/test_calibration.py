@@ -1,9 +1,13 @@
+# ----------------------------------------------------------------------------------------------------
+# test_calibration.py: tests of the calibration search model
+# ----------------------------------------------------------------------------------------------------
 """Python model of the start-up calibration (model/calibration.py)."""
 import numpy as np
 import pytest
 
 from model.calibration import (CALIBRATED, Comparator, Half, bank_code, bank_test_step, calibrate,
-                               ideal_bank_code, ideal_codes, nominal_codes, trim_search)
+                               ideal_bank_code, ideal_codes, nominal_codes, trim_code, trim_search,
+                               trim_steps)
 
 
 def perfect_pair(top=52.0):
@@ -25,7 +29,7 @@ def test_exact_balance_gives_100():
     """At exact balance (no offset) every search ends at a = 4, b = 5: code 100."""
     p, n = perfect_pair(top=0.0)
     r = calibrate(p, n, offset=0.0, trim_step=1e-3)
-    assert r.trim == 32
+    assert r.trim == 64
     assert all(r.banks[k] == (4, 5, 4) for k in CALIBRATED)
     assert not r.err
 
@@ -36,7 +40,7 @@ def test_perfect_array_gives_100_and_no_err(offset):
     r = calibrate(p, n, offset=offset, trim_step=0.6e-3)
     assert r.codes == nominal_codes()
     assert not r.err
-    residue = offset + (r.trim - 32) * 0.6e-3
+    residue = offset + trim_steps(r.trim) * 0.6e-3
     assert -0.6e-3 <= residue <= 0.6e-3
 
 
@@ -44,9 +48,9 @@ def test_trim_search_is_binary_msb_first():
     comp = Comparator(offset=5e-3, trim_step=1e-3)
     trace = []
     trim = trim_search(comp, trace)
-    assert [c.trim for c in trace][:2] == [32, 16]
-    assert trim == 27                    # 5 mV + (27 - 32) * 1 mV = 0: not > 0, kept
-    assert len(trace) == 6
+    assert [c.trim for c in trace][:2] == [64, 32]
+    assert trim == 59                    # 5 mV + (59 - 64) * 1 mV = 0: not > 0, kept
+    assert len(trace) == 7
 
 
 def test_large_error_saturates_and_sets_err():
@@ -111,3 +115,19 @@ def test_noise_needs_a_seeded_generator_and_is_repeatable():
 def test_ideal_codes_of_perfect_array():
     p, n = perfect_pair()
     assert ideal_codes(p, n) == nominal_codes()
+
+
+@pytest.mark.parametrize("offset, rail", [(+50e-3, 0), (-50e-3, 127)])
+def test_saturated_trim_sets_err(offset, rail):
+    """An offset beyond the trim's range ends the search on a rail, and CAL_ERR is set."""
+    p, n = perfect_pair()
+    r = calibrate(p, n, offset=offset, trim_step=0.3e-3)
+    assert r.trim == rail
+    assert r.err
+
+
+def test_trim_code_is_sign_magnitude_of_t_minus_64():
+    """The sequencer's 7-bit output code and the trim's weight, at the rails, the carries and zero."""
+    assert [trim_code(t) for t in (0, 1, 2, 32, 63, 64, 65, 96, 127)] == \
+        [63, 63, 62, 32, 1, 64, 65, 96, 127]
+    assert [trim_steps(t) for t in (0, 1, 63, 64, 65, 127)] == [-63, -63, -1, 0, 1, 63]

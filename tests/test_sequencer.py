@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------------
+# test_sequencer.py: the RTL sequencer in Icarus against the model
+# ----------------------------------------------------------------------------------------------------
 """The RTL sequencer (rtl/cal_sequencer.sv) in Icarus Verilog against model/calibration.py.
 
 The model runs each calibration and records every comparison (pattern and decision); the testbench
@@ -12,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.calibration import CALIBRATED, Half, calibrate
+from model.calibration import CALIBRATED, Half, calibrate, trim_code
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "cal_sequencer.sv"
@@ -37,10 +40,10 @@ def sim(tmp_path_factory):
 
 def run_vectors(sim, tmp_path, result):
     vec = tmp_path / "vectors.txt"
-    lines = [f"{len(result.trace)} {result.trim} "
+    lines = [f"{len(result.trace)} {trim_code(result.trim)} "
              + " ".join(str(result.codes[k]) for k in CALIBRATED) + f" {int(result.err)}"]
     for c in result.trace:
-        lines.append(f"{c.trim} " + " ".join(str(c.codes[k]) for k in CALIBRATED)
+        lines.append(f"{trim_code(c.trim)} " + " ".join(str(c.codes[k]) for k in CALIBRATED)
                      + f" {c.k or 0} {c.side} {c.dlat}")
     vec.write_text("\n".join(lines) + "\n")
     res = subprocess.run([tool("vvp"), "-n", str(sim), f"+vectors={vec}"],
@@ -98,5 +101,15 @@ def test_saturated_search_sets_err(sim, tmp_path):
     n.main[9] += 4.0
     r = calibrate(p, n, offset=-2e-3, trim_step=0.6e-3)
     assert r.err
+    out = run_vectors(sim, tmp_path, r)
+    check_calseq_lines(out, r)
+
+
+@pytest.mark.parametrize("offset", [+50e-3, -50e-3])
+def test_saturated_trim_sets_err(sim, tmp_path, offset):
+    """A trim search that ends on a rail sets CAL_ERR in the RTL as in the model."""
+    p, n = Half.nominal(top=52.0), Half.nominal(top=52.0)
+    r = calibrate(p, n, offset=offset, trim_step=0.3e-3)
+    assert r.err and r.trim in (0, 127)
     out = run_vectors(sim, tmp_path, r)
     check_calseq_lines(out, r)

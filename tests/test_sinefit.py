@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------------
+# test_sinefit.py: tests of the sine fit and code error
+# ----------------------------------------------------------------------------------------------------
 """Three-parameter sine fit (IEEE 1241, section 4.1.4.1) and the code error figure."""
 import numpy as np
 import pytest
@@ -47,6 +50,15 @@ def test_one_code_off_by_three():
     leverage = (d @ np.linalg.pinv(d))[j, j]
     r0 = sine_fit(codes, CYCLES, N).residuals[j]
     assert sine_fit(bumped, CYCLES, N).residuals[j] == pytest.approx(r0 + 3 * (1 - leverage), abs=1e-9)
+
+
+def test_bits_read_against_hand_written_words():
+    """Known words, not a round trip: a swap made in both functions alike cannot pass."""
+    word = [1, 1, 0, 0, 0, 0, 0, 1, 0, 0]            # as read from the pins, DOUT9 first
+    assert codes_from_bits([word], "msb_first")[0] == 512 + 256 + 4
+    assert codes_from_bits([word], "lsb_first")[0] == 1 + 2 + 128
+    assert bits_from_codes([772], "msb_first") == [word]
+    assert bits_from_codes([131], "lsb_first") == [word]
 
 
 def test_bit_orders_agree():

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------------
+# results_table.py: the README's table of results from a signoff run
+# ----------------------------------------------------------------------------------------------------
 """Writes the README's table of results from a signoff run (generator of the README's results section).
 
 Reads build/signoff/leotrim/spec/values.csv (every row's value at every corner) and report.json (each
@@ -17,11 +20,19 @@ BEGIN, END = "<!-- RESULTS BEGIN (tools/results_table.py) -->", "<!-- RESULTS EN
 
 
 def limits() -> dict[str, tuple[str, str, bool]]:
-    """Row name -> (limit text, unit, stretch) from both configuration files' [[spec]] rows."""
+    """Row name -> (limit text, unit, stretch) from the [[spec]] rows of the configuration and its includes."""
     import tomllib
     rows = {}
-    for f in ["signoff/leotrim.limits.toml", "signoff/leotrim.toml"]:
-        for r in tomllib.loads((ROOT / f).read_text()).get("spec", []):
+    files, seen = ["signoff/leotrim.toml"], []
+    while files:                                   # the configuration and every file it includes
+        f = files.pop(0)
+        if f in seen:
+            continue
+        seen.append(f)
+        conf = tomllib.loads((ROOT / f).read_text())
+        inc = conf.get("include", [])
+        files += [inc] if isinstance(inc, str) else list(inc)
+        for r in conf.get("spec", []):
             lim = []
             if "min" in r:
                 lim.append(f">= {r['min']:g}")
