@@ -2,8 +2,9 @@ adc_convert: whole Leotrim ADC: reset, calibration, then 32 conversions of a 1.8
 * ----------------------------------------------------------------------------------------------------
 * Sources as the plan's bench rules: VIN 50 ohm per side, CLK 50 ohm with 100 ps edges, VREF and VCM 5 ohm,
 * VDD 1 ohm. The sine runs from t = 0 at its positive peak (phase 90 degrees), so the operating point is
-* found with RST_N low and the input near full scale: with the input at mid-scale, gmin stepping, source
-* stepping and the transient fallback all failed at ff_1p32V_125C (design notes). Conversions are
+* sought with RST_N low and the input near full scale: with the input at mid-scale, gmin stepping, source
+* stepping and the transient fallback all failed at ff_1p32V_125C; at its peak ngspice reaches it at ff
+* through the transient fallback only (design notes; signoff/pending). Conversions are
 * counted from the first DRDY after CAL_DONE (design review DR4). benches/adc_convert_post.py prints
 * code_err_lsb, power_uw, the 32 codes, the calibration codes (trim, a, b and code of every bank) and
 * CAL_ERR, the shortest ACK-to-comparison time (design review DR3) and the conversions completed; it

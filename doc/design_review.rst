@@ -89,8 +89,8 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - KLU, rshunt, xtrtol = 7, reltol = 2e-3, a 0.1 ns largest step (design notes, second speed study);
        lean loop and banks
      - README simulation-time table; every bench's minutes 1.5 x its measured time
-     - 0.5 s/ns not met: 0.79 to 0.96 s/ns (README); whole-ADC runs also stop with 'timestep too
-       small' in comparisons (pending ``whole_adc_time_step``)
+     - 0.5 s/ns not met: 0.77 to 0.91 s/ns in the CI runs that reached their end (README); whole-ADC
+       runs also stop with 'timestep too small' in comparisons (pending ``whole_adc_time_step``)
    * - DR10
      - Comparator noise breaks the search at the planned test swing
      - serious
@@ -117,8 +117,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - Cause of 'timestep too small' found (Newton divergence that ngspice 45 does not leave, design
        notes); tolerances from a convergence study; STEP quiet after CAL_DONE
      - README simulation-time table; whole-ADC benches in CI at three corners
-     - See DR9; every whole-ADC bench finds its operating point with RST_N low and its input near full
-       scale (at mid-scale it fails at ff: design notes)
+     - See DR9; the whole-ADC benches seek their operating point with RST_N low and the input near full
+       scale: dynamic gmin stepping converges at tt and ss; at ff only the transient fallback finds it
+       (CI; pending ``whole_adc_operating_point``)
    * - R2
      - cal_vs_model cannot fail
      - serious
@@ -211,4 +212,5 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - 0.5 s/ns target; the long runs first; planted faults on short block benches
      - README simulation-time table; CI's own time
-     - See DR9
+     - CI (bash .ci/run, fresh clone, empty HOME) took 69 min 56 s on 8 cores with every configuration;
+       0.5 s/ns not met (see DR9)

@@ -6,7 +6,8 @@
 Reads every run of the whole-ADC benches under the given folders (DIR/**/spec/BENCH/CORNER/run.log and
 the run.sp beside it, as `signoff run` and `signoff sim` leave them): the transient's stop time from the
 deck's tran line, ngspice's transient analysis time, iterations and accepted time points, and prints one
-row a run with the wall time per simulated ns. adc_step (CAL_SKIP: conversions only) and cal_mismatch
+row a run with the wall time per simulated ns (a run stopped by 'timestep too small' counts the
+time it reached). adc_step (CAL_SKIP: conversions only) and cal_mismatch
 (reset to CAL_DONE: calibration only) give the two apart; adc_convert holds both.
 Usage: python3 tools/sim_time_table.py RUN_NAME DIR [DIR ...]   (replaces the README's section)
 """
@@ -46,9 +47,12 @@ def row(log: Path) -> list[str]:
             raise SystemExit(f"{log}: '{key}' not in the log (the run did not finish)")
         got[name] = float(m.group(1))
     ns = stop_ns(deck)
+    stopped = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", text)
+    if stopped:                                    # a run that stopped: the time it reached
+        ns = float(stopped.group(1)) * 1e9
     bench, corner = log.parent.parent.name, log.parent.name
-    return [bench, corner, f"{ns:.0f}", f"{got['s'] / 60:.1f}", f"{got['s'] / ns:.2f}",
-            f"{int(got['it']):,}", f"{int(got['pts']):,}"]
+    return [bench, corner, f"{ns:.0f}" + (" (stopped)" if stopped else ""), f"{got['s'] / 60:.1f}",
+            f"{got['s'] / ns:.2f}", f"{int(got['it']):,}", f"{int(got['pts']):,}"]
 
 
 def mos_counts(netlist: str) -> dict[str, int]:

@@ -13,6 +13,13 @@ ngspice through d_cosim with Verilator. The table of results below lists every r
 and of the project, its figure at each corner and the run that made it; what is not met or not built yet
 stands in signoff/pending with its reason, and CI prints that list.
 
+State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x
+VDD (within the kit's rated 1.65 V). The whole ADC calibrates at tt and ss (trim and every bank
+on code 100 without mismatch; not yet at ff) and converts, but its benches do not yet run reliably: ngspice 45 stops many
+whole-ADC runs with 'timestep too small' during a comparison, so main_typical and the other rows of
+adc_convert, adc_decide and cal_mismatch are not yet measured on the final netlist (design notes,
+section SAR loop, top level and whole-ADC benches; signoff/pending, whole_adc_time_step).
+
 ## Block diagram
 
 ```
@@ -66,59 +73,93 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit b227b8f with an empty HOME, 2026-12-24 (20 min 7 s on 8 cores). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+Run: bash .ci/run on a fresh clone of commit a5c821b with an empty HOME, 2026-12-24 (69 min 56 s on 8 cores, exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason).
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
 |---|---|---|---|---|---|---|
-| main_typical | <= 1.5 | LSB |  |  |  | pending: bench built (benches/adc_convert.sp in signoff/leotrim-whole.toml), not run in CI: 5.2 us a run at about 1.5 s per simulated ns, over 2 h a corner (design review DR9) |
-| main_every_corner | <= 1.5 | LSB |  |  |  | pending: bench built (benches/adc_convert.sp in signoff/leotrim-whole.toml), not run in CI: hours a corner at about 1.5 s per simulated ns (design review DR9) |
-| track_step | <= 0.5 | LSB | 0.01789 | 0.009404 | 0.007565 | met |
-| ten_bits_in_period | <= 100 | ns | 45.6 | 67.55 | 36.6 | met |
-| cal_vs_model | <= 1 | steps |  |  |  | pending: bench built (benches/cal_mismatch.sp in signoff/leotrim-whole.toml), not run in CI: 1.8 us a run at about 1.5 s per simulated ns, 9 runs (design review DR9) |
-| dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) |
-| inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) |
-| no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) |
-| dnl_uncalibrated | printed | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
-| inl_uncalibrated | printed | LSB |  |  |  | pending: not built yet: the converter model and its 200 draws (third issue) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
-| sndr_nyquist | >= 55 | dB |  |  |  | pending: not built yet: the converter model (third issue) |
-| sndr_low_frequency | >= 57 | dB |  |  |  | pending: not built yet: the converter model (third issue) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
-| comparator_noise | <= 0.5 | mV | 0.2585 | 0.2403 | 0.2753 | met |
-| power | <= 400 | uW |  |  |  | pending: bench built (adc_convert's post script integrates VDD, VREF and VCM), not run in CI: hours a run at about 1.5 s per simulated ns (design review DR9) |
-| model_agrees | <= 1 | LSB |  |  |  | pending: not built yet: the converter model (third issue) |
-| fast_20msps | <= 1.5 | LSB |  |  |  | pending: bench built (benches/adc_fast.sp in signoff/leotrim-whole.toml), not run in CI: 3.6 us a run at about 1.5 s per simulated ns (design review DR9) (a stretch or printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
-| sequencer_bench | <= 0 | failures |  |  |  | pending: not built yet as a signoff bench: the Verilator bench against the model's search (third issue); the Icarus test in tests/test_sequencer.py runs in pytest |
-| sequencer_reset | <= 0 | outputs |  |  |  | pending: not built yet as a signoff bench: the Icarus reset test (third issue); tests/test_sequencer.py checks reset with STEP idle in pytest |
-| sequencer_setup | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow (third issue) |
-| sequencer_hold | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow (third issue) |
-| sequencer_routed | <= 0 | violations |  |  |  | pending: not built yet: the sequencer's OpenROAD flow (third issue) |
-| drv_vcm_from_gnd | <= 4 | ns | 0.2616 | 1.28 | 0.1648 | met |
-| drv_vcm_from_vref | <= 4 | ns | 0.358 | 2.496 | 0.2094 | met |
-| drv_vref_settle | <= 2.3 | ns | 1.807 | 2.152 | 1.428 | met |
-| drv_gnd_settle | <= 2.3 | ns | 1.304 | 1.863 | 1.223 | met |
-| drv_measured | >= 1 |  | 1 | 1 | 1 | met |
-| sampler_stress | <= 1 | x VDD | 1.025 | 1.03 | 1.03 | pending: not met: 1.026 x VDD at tt, 1.030 at ss and ff (logic nodes of the samplers' and top switches' control kicked past a rail by their input edges); the boosted switches and the kit cells' internal nodes stay within VDD |
-| sampler_forward_bias | <= 0.3 | V | 0.1398 | 0.1267 | 0.1569 | met |
-| sampler_step_tracking | <= 0.98 | mV | 0 | 0.005 | 0.002 | met |
-| sampler_measured | >= 1 |  | 1 | 1 | 1 | met |
-| bank_tracking | <= 1 | mV | 0.0001 | 0.0008 | 0.0103 | met |
-| bank_residue | <= 10 | mV | 0.0005 | 4.885 | 0.0984 | met |
-| bank_unselected_still | <= 10 | mV | 1.501 | 1.646 | 1.518 | met |
-| bank_measured | >= 1 |  | 1 | 1 | 1 | met |
-| top_plate_leakage | <= 18 | nA | 0.05471 | 0.0002578 | 15.29 | met |
-| top_leak_measured | >= 1 |  | 1 | 1 | 1 | met |
-| trim_step | <= 0.4 | mV | 0.3937 | 0.1938 | 0.6813 | pending: not met at ff_1p32V_125C: 0.68 mV (0.39 at tt, 0.19 at ss); the step follows the input pair's I/gm, a factor 3.6 over the corners |
-| trim_range_negative | >= 12 | mV | 12.43 | 5.963 | 21.68 | pending: not met at ss_1p08V_m40C: 5.96 mV (12.4 at tt, 21.7 at ff); same cause as trim_step |
-| trim_range_positive | >= 12 | mV | 12.02 | 5.756 | 21.01 | pending: not met at ss_1p08V_m40C: 5.76 mV (12.0 at tt, 21.0 at ff); same cause as trim_step |
-| trim_monotonic | >= 1 |  | 1 | 1 | 1 | met |
-| trim_measured | >= 1 |  | 1 | 1 | 1 | met |
-| comparator_half_lsb_delay | <= 2 | ns | 0.7016 | 1.27 | 0.4949 | met |
-| comparator_delay_measured | >= 1 |  | 1 | 1 | 1 | met |
+| convert_cal_err | <= 0 |  |  |  |  | pending: not measured: adc_convert stopped before its end at every corner (see main_typical); its calibration ended with CAL_ERR low at tt and ss and high at ff (calibration_at_ff) |
+| convert_count | >= 32 |  |  |  |  | pending: not measured: adc_convert stopped before its end at every corner (see main_typical) |
+| fast_count | >= 32 |  |  |  |  | pending: not measured: adc_fast (3.0 us at tt) stopped with 'timestep too small' at 1.883 us (see whole_adc_time_step) |
+| step_count | >= 5 |  |  |  |  | pending: not measured at tt: adc_step stopped with 'timestep too small' at 273.3 ns; five conversions at ss and ff; see whole_adc_time_step |
+| mode_faults | <= 0 |  |  |  |  | pending: not measured at ff: adc_mode stopped with 'timestep too small' at 291.8 ns; met at tt and ss (no fault); see whole_adc_time_step |
+| mode_first_held | <= 0.5 | LSB |  |  |  | pending: not measured at ff: adc_mode stopped with 'timestep too small' at 291.8 ns; met at tt and ss; see whole_adc_time_step |
+| mode_count | >= 2 |  |  |  |  | pending: not measured at ff: adc_mode stopped with 'timestep too small' at 291.8 ns; three conversions at tt and ss; see whole_adc_time_step |
+| wrong_decisions | <= 0 |  |  |  |  | pending: not measured: adc_decide stopped with 'timestep too small' at 1.084 us (tt), 858 ns (ss), 887 ns (ff); see whole_adc_time_step |
+| decide_count | >= 9 |  |  |  |  | pending: not measured: adc_decide stopped with 'timestep too small' at every corner before its ninth conversion; see whole_adc_time_step |
+| bank_weights | <= 0.25 | units | 0.04737 | 0.04244 | 0.05329 | met |
+| bank_weights_measured | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_codes | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_steps | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_reset | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_skip | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_measured | >= 1 |  | 1 | 1 | 1 | met |
+| main_typical | <= 1.5 | LSB |  |  |  | pending: not met: adc_convert (5.4 us) stopped with 'timestep too small' at 1.464 us at tt (ss 1.658 us, ff 0.876 us), in its first conversions after CAL_DONE; its calibration at tt ended on trim 63 and code 100 in every bank with CAL_ERR low; see whole_adc_time_step |
+| main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met: adc_convert stopped with 'timestep too small' at every corner before its 32 conversions (see main_typical, whole_adc_time_step, calibration_at_ff) |
+| track_step | <= 0.5 | LSB |  |  |  | pending: not measured at tt: adc_step stopped with 'timestep too small' at 273.3 ns (first conversion); met at ss (0.024 LSB) and ff (0.007 LSB); see whole_adc_time_step |
+| ten_bits_in_period | <= 100 | ns |  |  |  | pending: not measured at tt: adc_step stopped with 'timestep too small' at 273.3 ns; met at ss (74.7 ns) and ff (36.6 ns); see whole_adc_time_step |
+| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run |
+| dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
+| inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
+| no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
+| dnl_uncalibrated | printed | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws (a printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| inl_uncalibrated | printed | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws (a printed row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| sndr_nyquist | >= 55 | dB |  |  |  | pending: not built yet: the converter model |
+| sndr_low_frequency | >= 57 | dB |  |  |  | pending: not built yet: the converter model (a stretch row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
+| comparator_noise | <= 0.5 | mV | 0.27 | 0.2423 | 0.2964 | met |
+| power | <= 400 | uW |  |  |  | pending: not measured: adc_convert stopped before its conversions' record at tt (see main_typical) |
+| model_agrees | <= 1 | LSB |  |  |  | pending: not built yet: the converter model, which takes adc_convert's samples and bank codes |
+| fast_20msps | <= 1.5 | LSB |  |  |  | stretch, not measured |
+| sequencer_bench | <= 0 | failures |  |  |  | pending: not built yet as a signoff bench: the Verilator bench against the model's search; the Icarus test in tests/test_sequencer.py runs in pytest |
+| sequencer_reset | <= 0 | outputs |  |  |  | pending: not built yet as a signoff bench: the Icarus reset test; tests/test_sequencer.py checks reset with STEP idle in pytest |
+| sequencer_setup | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
+| sequencer_hold | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
+| sequencer_routed | <= 0 | violations |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
+| sampler_stress | <= 1 | x VDD | 1.062 | 1.067 | 1.059 | pending: not met: 1.0625 x VDD at tt, 1.067 at ss, 1.059 at ff (samp_stress); with VIN at -0.05 or 1.05 V a switch whose gate sits at a rail sees VDD + 0.05 V, and the held top plate's kick (design review R4) takes the top switch's G - TOP to 1.04-1.06 x VDD; four recorded attempts in the design notes; every MOS within the kit's rated 1.65 V (front_end_rated, 1.553 V at ff) |
+| sampler_forward_bias | <= 0.3 | V | 0.1868 | 0.176 | 0.1853 | met |
+| front_end_rated | <= 1.65 | V | 1.479 | 1.393 | 1.553 | met |
+| sampler_step_tracking | <= 0.49 | mV | 0.0007 | 0.4131 | 0.1289 | met |
+| sampler_measured | >= 1 |  | 1 | 1 | 1 | met |
+| top_plates_open_first | >= 0.1 | ns | 0.9763 | 1.195 | 0.7243 | met |
+| off_after_top_gates | >= 0.05 | ns | 0.6257 | 0.9762 | 0.5794 | met |
+| act_after_off | >= 0.2 | ns | 1.559 | 2.307 | 1.271 | met |
+| act_after_samplers | >= 0.2 | ns | 0.5949 | 0.774 | 0.5545 | met |
+| break_before_make | >= 0.3 | ns | 1.327 | 3.051 | 0.8068 | met |
+| top_boosted_before_trk | >= 0.1 | ns | 0.5961 | 1.614 | 0.3846 | met |
+| fe_margin_measured | >= 1 |  | 1 | 1 | 1 | met |
+| bank_tracking | <= 1 | mV | 0.0003392 | 0.1123 | 0.07379 | met |
+| bank_residue | <= 10 | mV | 0.031 | 1.129 | 0.2284 | met |
+| bank_unselected_still | <= 10 | mV | 0.0003591 | 0.02189 | 0.01954 | met |
+| bank_measured | >= 1 |  | 1 | 1 | 1 | met |
+| top_plate_leakage | <= 18 | nA | 0.05471 | 0.0002578 | 15.29 | met |
+| top_leak_measured | >= 1 |  | 1 | 1 | 1 | met |
+| kickback_window | <= 0.15 | mV | 0.06168 | 0.07839 | 0.08623 | met |
+| kickback_takeover | <= 0.15 | mV | 0.05211 | 0.04485 | 0.07078 | met |
+| kick_measured | >= 1 |  | 1 | 1 | 1 | met |
+| drv_vcm_from_gnd | <= 4 | ns | 0.2603 | 1.27 | 0.1644 | met |
+| drv_vcm_from_vref | <= 4 | ns | 0.357 | 2.477 | 0.2091 | met |
+| drv_vref_settle | <= 2.3 | ns | 0.7404 | 0.9194 | 0.5692 | met |
+| drv_gnd_settle | <= 2.3 | ns | 0.9944 | 1.233 | 0.9302 | met |
+| drv_measured | >= 1 |  | 1 | 1 | 1 | met |
+| trim_step | <= 0.4 | mV | 0.2856 | 0.2856 | 0.2856 | met |
+| trim_range_negative | >= 12 | mV | 17.36 | 17.38 | 17.35 | met |
+| trim_range_positive | >= 12 | mV | 17.37 | 17.39 | 17.34 | met |
+| trim_monotonic | >= 1 |  | 1 | 1 | 1 | met |
+| trim_measured | >= 1 |  | 1 | 1 | 1 | met |
+| trim_linear | <= 0.5 | steps | 0.04833 | 0.05052 | 0.05658 | met |
+| trim_move | <= 1.5 | ns | 0.4902 | 0.9179 | 0.6158 | met |
+| trim_return | <= 5 | ns | 0.8384 | 1.286 | 0.7331 | met |
+| trim_settled | >= 1 |  | 1 | 1 | 1 | met |
+| comparator_half_lsb_delay | <= 2 | ns | 0.8806 | 1.779 | 0.5822 | met |
+| comparator_delay_measured | >= 1 |  | 1 | 1 | 1 | met |
+| comparator_decisions | >= 1 |  | 1 | 1 | 1 | met |
+| comparator_loser_quiet | <= 0.2 | x VDD | 0.05013 | 0.01084 | 0.06933 | met |
+| comparator_valid_held | >= 0.8 | x VDD | 0.9927 | 0.955 | 0.9986 | met |
+| comparator_valid_once | <= 0 |  | 0 | 0 | 0 | met |
+| comparator_noise_point | >= 1 |  | 1 | 1 | 1 | met |
+| comparator_noise_target | <= 0.35 | mV | 0.27 | 0.2423 | 0.2964 | met |
+| comparator_offset_sigma | <= 3.7 | mV |  |  |  | met |
+| comparator_offset_measured | >= 1 |  | 1 | 1 | 1 | met |
 <!-- RESULTS END -->
 
 ## Simulation time (design review R1, P4)
@@ -126,29 +167,41 @@ was not simulated in that run (see its pending reason).
 Budget: at most 0.5 s of wall per simulated ns for the whole ADC at every corner (not met; signoff/pending
 holds it with its figures and attempts, and the design notes' section Simulation speed of the whole ADC
 has the studies). Every whole-ADC bench runs with `.option method=trap xtrtol=7 reltol=2e-3 itl4=60 klu
-rshunt=1e12` and a 0.1 ns largest step, chosen by a convergence study against a tight-tolerance reference.
+rshunt=1e12` and a 0.1 ns largest step, chosen by a convergence study against a tight-tolerance reference
+(xmu 0.4 added after trapezoidal ringing in comparisons, design notes). A run that stopped with 'timestep
+too small' includes ngspice's retries at the failing point, so its s per ns reads high.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: local signoff sim runs. Transient analysis time from each run's ngspice log, one thread a run.
+Run: the same CI run (bash .ci/run of commit a5c821b, eight runs at once on 8 cores). Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_step | tt_1p20V_27C | 760 | 9.9 | 0.79 | 32,870 | 7,812 |
-| adc_decide | tt_1p20V_27C | 1150 | 15.7 | 0.82 | 52,000 | 11,813 |
-| adc_mode | tt_1p20V_27C | 460 | 7.0 | 0.91 | 19,586 | 4,752 |
+| adc_convert | ff_1p32V_125C | 876 (stopped) | 31.0 | 2.13 | 97,442 | 9,191 |
+| adc_convert | ss_1p08V_m40C | 1658 (stopped) | 49.7 | 1.80 | 151,976 | 17,068 |
+| adc_convert | tt_1p20V_27C | 1464 (stopped) | 49.7 | 2.03 | 149,668 | 15,172 |
+| adc_step | ff_1p32V_125C | 760 | 9.7 | 0.77 | 30,476 | 7,824 |
+| adc_step | ss_1p08V_m40C | 760 | 11.6 | 0.91 | 36,677 | 7,765 |
+| adc_step | tt_1p20V_27C | 273 (stopped) | 6.4 | 1.40 | 19,124 | 2,794 |
+| adc_fast | tt_1p20V_27C | 1883 (stopped) | 78.4 | 2.50 | 238,976 | 19,748 |
+| adc_decide | ff_1p32V_125C | 887 (stopped) | 23.7 | 1.60 | 76,614 | 9,112 |
+| adc_decide | ss_1p08V_m40C | 858 (stopped) | 27.4 | 1.91 | 85,534 | 8,765 |
+| adc_decide | tt_1p20V_27C | 1084 (stopped) | 33.8 | 1.87 | 105,838 | 11,104 |
+| adc_mode | ff_1p32V_125C | 292 (stopped) | 7.8 | 1.60 | 25,034 | 3,024 |
+| adc_mode | ss_1p08V_m40C | 460 | 6.8 | 0.89 | 21,889 | 4,725 |
+| adc_mode | tt_1p20V_27C | 460 | 6.9 | 0.90 | 21,546 | 4,730 |
 
 MOS count of each block of the top level (from adc_step's netlist):
 
 | block | MOS |
 |---|---|
-| sar_loop | 1,556 |
+| sar_loop | 1,552 |
 | cdac_bank | 470 |
 | cdac_driver | 280 |
 | cal_seq | 144 |
 | sampler | 128 |
 | comparator | 99 |
 | top_switch | 78 |
-| whole ADC | 2,755 |
+| whole ADC | 2,751 |
 <!-- SIMTIME END -->
 
 ## Documents

@@ -99,9 +99,12 @@ signoff/pending. The sections after the first were written by the block's design
 - **The whole ADC's operating point with the input at mid-scale at ff.** adc_convert's sine starting at
   0 V differential: dynamic gmin stepping, true gmin stepping, source stepping and the transient
   fallback all failed at ff_1p32V_125C (review R1 reported the same for adc_step's deck at mid-scale).
-  Fix (benches): every whole-ADC bench finds its operating point with RST_N low and the input near full
-  scale (adc_convert's sine starts at its peak; cal_mismatch holds 0.9 V until 8 ns); dynamic gmin
-  stepping then converges. Cause not found.
+  Change (benches): every whole-ADC bench seeks its operating point with RST_N low and the input near
+  full scale (adc_convert's sine starts at its peak; cal_mismatch holds 0.9 V until 8 ns): at tt and ss
+  dynamic gmin stepping then converges; at ff the final netlist still fails gmin and source stepping in
+  adc_step and adc_convert and ngspice's transient fallback finds the start (CI run of this revision;
+  singular matrix reported at the loop's RUNC and a top switch's cascode). Open, in signoff/pending
+  (whole_adc_operating_point). Cause not found.
 - **'Timestep too small' in conversions and comparisons (open).** With the chosen options (trap, a
   0.1 ns largest step) whole-ADC runs stop during comparisons: adc_convert at tt at 2.0555 us and
   2.1602 us (the ninth and eleventh conversions, 0.02 and 0.07 ns after CLKC's rise), at ff at
@@ -124,6 +127,17 @@ signoff/pending. The sections after the first were written by the block's design
   adc_step's track_err 0.974 LSB at ss (row 0.5). Fix: DIN straight from a nor2b_2 (two stages from
   OUTP against the clocks' four), flops clocked from VL as before: 74.7 ns, track_err 0.024 LSB at ss,
   and +-0.99 FS converting to 5 and 1018 at ff (6 and 1017 before). Runs: adc_step at ss and ff.
+
+- **Calibration at ff without mismatch ends off 100 (open).** adc_convert at ff_1p32V_125C (CI run of
+  this revision): trim 80 (+16 steps, about 4.4 mV), banks 5 to 7 at a = 7, b = 1 (code 100 by the
+  rule, but the two searches far apart), bank 8 at a = 6, b = 0 (CAL_ERR), bank 9 code 010; at tt and
+  ss the same netlist's calibration ends on trim 63 and a = 4, b = 5 in every bank (same CI run).
+  Searches with the halves exchanged moving apart by about 6 steps mean about 5 mV of offset that the
+  exchange does not cancel, while the trim search found 4.4 mV with nothing to trim: something at 125 C
+  and 1.32 V acts during the trim search and not, or the other way, in the bank tests (candidates: the
+  top plates' leakage through the off top switches during the TCAL wait, the trim's move against the
+  top switch's turn-off). Not found in this revision. The run then stopped with 'timestep too small' at
+  875.7 ns, after CAL_DONE, in its first conversions.
 
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
