@@ -16,7 +16,7 @@ and each conversion's code against the ideal code of its input (floor(x / LSB) +
 """
 import numpy as np
 
-from adc_post import LSB, BenchError, at, codes_at_drdy, comparisons, corner, crossings, load, need, run
+from adc_post import LSB, BenchError, at, comparisons, conversions_after_cal_done, corner, crossings, load, need, run
 
 N_CONV = 9
 FS = 0.99
@@ -27,11 +27,7 @@ def main() -> None:
     w = load("adc_decide")
     need(w, "v(x)", "v(clk)", "v(cal_done)", "v(xadc.valid)", "v(xadc.xcmp.xa)", "v(xadc.xcmp.xb)")
     t = w["time"]
-    done = crossings(t, w["v(cal_done)"], vdd / 2)
-    if len(done) == 0:
-        raise BenchError("CAL_DONE never rose")
-    rises, codes = codes_at_drdy(w, vdd, after=done[0])
-    print(f"conversions_completed = {len(codes)}")
+    t_done, rises, codes = conversions_after_cal_done(w, vdd)
     comps = comparisons(w, vdd)
     if len(codes) < N_CONV or len(comps) < 10 * N_CONV:
         raise BenchError(f"{len(codes)} conversions and {len(comps)} comparisons, {N_CONV} and "

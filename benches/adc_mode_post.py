@@ -13,7 +13,7 @@
 """
 import numpy as np
 
-from adc_post import LSB, BenchError, codes_at_drdy, comparisons, corner, crossings, load, need, run
+from adc_post import LSB, BenchError, comparisons, conversions_after_cal_done, corner, crossings, load, need, run
 
 VIN = 0.3
 GLITCH_RISES = np.array([180.5e-9, 280.5e-9, 380.5e-9])   # the series source's return to CLK high
@@ -24,21 +24,17 @@ def main() -> None:
     w = load("adc_mode")
     need(w, "v(clk)", "v(cal_done)")
     t = w["time"]
-    done = crossings(t, w["v(cal_done)"], vdd / 2)
-    if len(done) == 0:
-        raise BenchError("CAL_DONE never rose")
+    t_done, rises, codes = conversions_after_cal_done(w, vdd)
     falls = crossings(t, w["v(clk)"], vdd / 2, rising=False)
-    nxt = falls[falls > done[0]]
+    nxt = falls[falls > t_done]
     if len(nxt) == 0:
         raise BenchError("no CLK fall after CAL_DONE")
-    rises, codes = codes_at_drdy(w, vdd, after=done[0])
-    print(f"conversions_completed = {len(codes)}")
     if len(codes) < 2:
         raise BenchError(f"{len(codes)} conversions completed, 2 needed")
     comps = comparisons(w, vdd)
     clk = crossings(t, w["v(clk)"], vdd / 2)
     glitch_starts, short, held = 0, 0, []
-    prev = done[0]
+    prev = t_done
     for k, r in enumerate(rises):
         mine = [c for c in comps if prev < c[0] < r]
         prev = r
@@ -56,8 +52,8 @@ def main() -> None:
         raise BenchError("fewer than two conversions with 10 comparisons")
     err = np.abs(codes + 0.5 - (512 + VIN / LSB))
     gain = abs(held[-1]) / VIN
-    print(f"mode_cal_done_ns = {done[0] * 1e9:.2f}")
-    print(f"mode_cal_done_lead_ns = {(nxt[0] - done[0]) * 1e9:.2f}")
+    print(f"mode_cal_done_ns = {t_done * 1e9:.2f}")
+    print(f"mode_cal_done_lead_ns = {(nxt[0] - t_done) * 1e9:.2f}")
     print(f"mode_glitch_starts = {glitch_starts}")
     print(f"mode_code_err_lsb = {err.max():.3f}")
     print(f"mode_first_held_dev_lsb = {abs(held[0] - held[-1]) / gain / LSB:.4f}")

@@ -79,6 +79,18 @@ def codes_at_drdy(w: dict, vdd: float, after: float = 0.0) -> tuple[np.ndarray, 
     return rises, codes
 
 
+def conversions_after_cal_done(w: dict, vdd: float) -> tuple[float, np.ndarray, np.ndarray]:
+    """CAL_DONE's rise, and the DRDY rises and codes after it (design review DR4: conversions are
+    counted from the first DRDY after CAL_DONE); prints conversions_completed."""
+    need(w, "v(cal_done)")
+    done = crossings(w["time"], w["v(cal_done)"], vdd / 2)
+    if len(done) == 0:
+        raise BenchError("CAL_DONE never rose")
+    rises, codes = codes_at_drdy(w, vdd, after=done[0])
+    print(f"conversions_completed = {len(codes)}")
+    return float(done[0]), rises, codes
+
+
 def comparisons(w: dict, vdd: float) -> list[tuple[float, float, int]]:
     """Each comparison: CLKC's rise, the residue V(top_n) - V(top_p) held just before it (0.05 ns
     earlier), and the decision OUTP read when VALID has risen."""

@@ -12,7 +12,7 @@
 """
 import numpy as np
 
-from adc_post import LSB, BenchError, at, codes_at_drdy, comparisons, corner, crossings, load, need, run
+from adc_post import LSB, BenchError, at, comparisons, conversions_after_cal_done, corner, crossings, load, need, run
 
 N_CONV = 5
 VIN = 0.99                       # V differential: 2 x 0.495
@@ -23,11 +23,7 @@ def main() -> None:
     w = load("adc_step")
     need(w, "v(clk)", "v(xadc.xloop.t0)", "v(cal_done)")
     t = w["time"]
-    done = crossings(t, w["v(cal_done)"], vdd / 2)
-    if len(done) == 0:
-        raise BenchError("CAL_DONE never rose")
-    rises, codes = codes_at_drdy(w, vdd, after=done[0])
-    print(f"conversions_completed = {len(codes)}")
+    t_done, rises, codes = conversions_after_cal_done(w, vdd)
     if len(codes) < N_CONV:
         raise BenchError(f"{len(codes)} conversions completed, {N_CONV} needed")
     comps = comparisons(w, vdd)

@@ -52,8 +52,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        edges while busy ignored; conversions counted from the first DRDY
      - adc_mode (CAL_DONE 1 ns before CLK's falling edge, a CLK fall and rise inside every conversion);
        adc_convert counts from the first DRDY
-     - Met at ss and ff: three conversions, codes 665, no conversion started by a mid-conversion edge,
-       first held charge within 0.16 LSB (local runs); tt in the README's table
+     - Met at tt and ss: three conversions, codes 665, no conversion started by a mid-conversion edge,
+       first held charge within 0.16 LSB (CI); at ff the run stopped with 'timestep too small' at
+       291.8 ns (pending ``leotrim:spec:mode_faults``)
    * - DR5
      - The model cannot know the sampling instant: model and transistors disagree near zero crossings
      - serious
@@ -186,7 +187,8 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - comp_kick (row kickback_window and a planted fault); adc_decide (wrong_decisions,
        worst_residue_lsb, kick_mv)
      - comp_kick 0.062 / 0.078 / 0.086 mV at tt / ss / ff (row 0.15 mV), the planted fault 0.499 mV
-       (local runs); adc_decide at tt on the earlier loop: every code right, no wrong decision
+       (local runs); adc_decide at tt on the earlier loop: every code right, no wrong decision; in CI
+       adc_decide stopped with 'timestep too small' at every corner (pending ``leotrim:spec:wrong_decisions``)
    * - P1
      - A 6-bit trim cannot hold both its step and range rows
      - serious
