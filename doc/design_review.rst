@@ -52,9 +52,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        edges while busy ignored; conversions counted from the first DRDY
      - adc_mode (CAL_DONE 1 ns before CLK's falling edge, a CLK fall and rise inside every conversion);
        adc_convert counts from the first DRDY
-     - Met at tt and ss: three conversions, codes 665, no conversion started by a mid-conversion edge,
-       first held charge within 0.16 LSB (CI); at ff the run stopped with 'timestep too small' at
-       291.8 ns (pending ``leotrim:spec:mode_faults``)
+     - Met at tt, ss and ff with a 0.07 ns largest step: three conversions, codes 665, no conversion
+       started by a mid-conversion edge, first held charge within 0.004 LSB (runs of this revision, which
+       CI repeats)
    * - DR5
      - The model cannot know the sampling instant: model and transistors disagree near zero crossings
      - serious
@@ -87,11 +87,11 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
    * - DR9
      - Simulation time: the main bench times out, CI overruns
      - serious
-     - KLU, rshunt, xtrtol = 7, reltol = 2e-3, a 0.1 ns largest step (design notes, second speed study);
-       lean loop and banks
+     - KLU, rshunt, xtrtol = 7, reltol = 2e-3 (design notes, second speed study); a 0.07 ns largest
+       step where it was run at three corners (adc_step, adc_decide, adc_mode); lean loop and banks
      - README simulation-time table; every bench's minutes 1.5 x its measured time
-     - 0.5 s/ns not met: 0.77 to 0.91 s/ns in the CI runs that reached their end (README); whole-ADC
-       runs also stop with 'timestep too small' in comparisons (pending ``whole_adc_time_step``)
+     - 0.5 s/ns not met (README's simulation-time table); adc_convert, adc_fast and cal_mismatch, still
+       at a 0.1 ns largest step, stop with 'timestep too small' (pending ``whole_adc_time_step``)
    * - DR10
      - Comparator noise breaks the search at the planned test swing
      - serious
@@ -115,8 +115,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
    * - R1
      - 1.74 s per simulated ns; adc_step's operating point fragile
      - serious
-     - Cause of 'timestep too small' found (Newton divergence that ngspice 45 does not leave, design
-       notes); tolerances from a convergence study; STEP quiet after CAL_DONE
+     - Cause of 'timestep too small' found (a step across CLKC's rise leaves Newton diverged and
+       ngspice 45 does not recover, design notes); a 0.07 ns largest step; tolerances from a
+       convergence study; STEP quiet after CAL_DONE
      - README simulation-time table; whole-ADC benches in CI at three corners
      - See DR9; the whole-ADC benches seek their operating point with RST_N low and the input near full
        scale: dynamic gmin stepping converges at tt and ss; at ff only the transient fallback finds it
@@ -187,8 +188,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - comp_kick (row kickback_window and a planted fault); adc_decide (wrong_decisions,
        worst_residue_lsb, kick_mv)
      - comp_kick 0.062 / 0.078 / 0.086 mV at tt / ss / ff (row 0.15 mV), the planted fault 0.499 mV
-       (local runs); adc_decide at tt on the earlier loop: every code right, no wrong decision; in CI
-       adc_decide stopped with 'timestep too small' at every corner (pending ``leotrim:spec:wrong_decisions``)
+       (local runs); adc_decide with a 0.07 ns largest step: no wrong decision at tt, ss and ff, every code on its
+       ideal at tt and ff (ss: two codes 1 LSB off with CAL_SKIP, each decision agreeing with its
+       residue), kick_mv 0.199 / 0.417 / 0.140 mV (runs of this revision, which CI repeats)
    * - P1
      - A 6-bit trim cannot hold both its step and range rows
      - serious

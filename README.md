@@ -167,8 +167,10 @@ was not simulated in that run (see its pending reason).
 Budget: at most 0.5 s of wall per simulated ns for the whole ADC at every corner (not met; signoff/pending
 holds it with its figures and attempts, and the design notes' section Simulation speed of the whole ADC
 has the studies). Every whole-ADC bench runs with `.option method=trap xtrtol=7 reltol=2e-3 itl4=60 klu
-rshunt=1e12` and a 0.1 ns largest step, chosen by a convergence study against a tight-tolerance reference
-(xmu 0.4 added after trapezoidal ringing in comparisons, design notes). A run that stopped with 'timestep
+rshunt=1e12`, chosen by a convergence study against a tight-tolerance reference (xmu 0.4 added after
+trapezoidal ringing in comparisons, design notes), and a largest step of 0.07 ns in adc_step, adc_decide
+and adc_mode (a 0.1 ns step across CLKC's rise can leave Newton diverged: 'timestep too small', design
+notes); adc_convert, adc_fast and cal_mismatch still run with 0.1 ns. A run that stopped with 'timestep
 too small' includes ngspice's retries at the failing point, so its s per ns reads high.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->

@@ -122,6 +122,29 @@ signoff/pending. The sections after the first were written by the block's design
   in both, track_err 0.0015 LSB, conv 49.7 / 48.5 ns), at 1.4 s per simulated ns (49,503 iterations,
   1,079 s for 760 ns): about 1.5 times the cost, past CI's budget, so not yet in the benches. Runs:
   copies of adc_step at tt_1p20V_27C.
+- **'Timestep too small': a 0.07 ns largest step (fix).** Study on copies of adc_step at tt_1p20V_27C as
+  signoff wrote them (trap, xmu 0.4, xtrtol 7, reltol 2e-3, KLU), which stop at 273.294 ns with a
+  0.1 ns largest step, one option changed at a time: reltol 1e-3 stopped at 278.7 ns, xmu 0.2 at
+  292.9 ns, gear at 355.4 ns, xmu 0.2 with reltol 1e-3 at 475.7 ns, gmin 1e-10 at 273.294 ns again.
+  Every time point before the stop is a 0.1 ns step, and the last accepted one holds CLKC at 0.96 V
+  halfway up its edge: the step that fails spans CLKC's rise (its clock buffers, the comparator's tail
+  and the timeout's start). Breakpoints every 10 ps from 273.25 to 273.65 ns (a dummy PWL source) carried
+  the run through that point and it stopped at 573.3 ns instead, at the next such edge; an XSPICE
+  oscillator steered by CLKC (a breakpoint every 20 ps while CLKC is high) ran through with the same
+  codes at twice the time points. 1 fF on every node was rejected earlier; 0.1 fF (`cshunt=1e-16`) ran
+  through but held -892.37 mV against -910.87 mV (it adds 0.1 fF to every node, the array's too). Fix: a
+  largest step of 0.07 ns in adc_step, adc_decide and adc_mode. adc_step ran through at all
+  three corners: at tt 11,056 points, 37,967 iterations, 554 s (0.73 s per simulated ns, eight runs at
+  once), held charges -910.873 and -910.870 mV (the 0.05 ns reference of attempt (4): -910.87 mV),
+  codes 5 and 1018, conv 48.68 ns; at ss and ff 704 s each, codes 5 and 1018, conv 74.45 and 38.20 ns.
+  A 0.07 ns step costs about what 0.1 ns did (3.4 to 3.9 iterations a point against 4.7 in the CI run of
+  a5c821b). adc_decide ran through at three corners with every code on its ideal at tt and ff and no
+  wrong decision anywhere (ss: 256 for 255 and 767 for 768, each decision agreeing with its residue; with
+  CAL_SKIP the untrimmed offset and the uncalibrated MSB-1 weight move the 0.25 LSB residues to +0.26 and
+  -0.24 LSB); adc_mode ran through at three corners with no fault. adc_convert, adc_fast and cal_mismatch
+  keep 0.1 ns in this revision: their runs at 0.07 ns at three corners (about five hours of the machine)
+  are not all made yet. Runs: the copies named, adc_step at ss_1p08V_m40C and ff_1p32V_125C, adc_decide
+  and adc_mode at the three corners (0.07 ns).
 - **The setup fix, first form, cost tracking at ss.** Clocking the flops from VL through a dlygate4sd1
   and a buf_4 (instead of speeding DIN) made a conversion 81.4 ns at ss and left 18.6 ns of tracking:
   adc_step's track_err 0.974 LSB at ss (row 0.5). Fix: DIN straight from a nor2b_2 (two stages from
@@ -719,7 +742,9 @@ bank search), KLU with rshunt=1e12 throughout.
    or more spans the simultaneous switching of several flops, Newton diverges (a node far outside the
    rails); every retry then fails too, at every smaller step down to 1e-22 s, because ngspice 45 starts
    each retry from the failed attempt's last iterate (its transient loop keeps the old solution vector
-   and no predictor is compiled in; read in the ngspice source's transient and Newton loops); 'trouble
+   and the OSDI devices evaluate at that last iterate: ngspice 45 here is built with its predictor
+   (`version -f`), but the OSDI load reads the previous Newton iterate, not the prediction; read in the
+   ngspice source's transient, predictor and OSDI load routines); 'trouble
    with node vdd' names only the first node that fails the test. Fix: a largest step of 0.1 ns in every
    whole-ADC bench.
 3. **xtrtol = 7.** Any XSPICE device forces trtol to 1 for the whole circuit; `.option xtrtol=7` restores the
