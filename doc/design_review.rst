@@ -53,8 +53,7 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - adc_mode (CAL_DONE 1 ns before CLK's falling edge, a CLK fall and rise inside every conversion);
        adc_convert counts from the first DRDY
      - Met at tt, ss and ff with a 0.07 ns largest step: three conversions, codes 665, no conversion
-       started by a mid-conversion edge, first held charge within 0.004 LSB (runs of this revision, which
-       CI repeats)
+       started by a mid-conversion edge, first held charge within 0.004 LSB (CI run of df40636)
    * - DR5
      - The model cannot know the sampling instant: model and transistors disagree near zero crossings
      - serious
@@ -187,10 +186,10 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        (comparator design notes)
      - comp_kick (row kickback_window and a planted fault); adc_decide (wrong_decisions,
        worst_residue_lsb, kick_mv)
-     - comp_kick 0.062 / 0.078 / 0.086 mV at tt / ss / ff (row 0.15 mV), the planted fault 0.499 mV
-       (local runs); adc_decide with a 0.07 ns largest step: no wrong decision at tt, ss and ff, every code on its
-       ideal at tt and ff (ss: two codes 1 LSB off with CAL_SKIP, each decision agreeing with its
-       residue), kick_mv 0.199 / 0.417 / 0.140 mV (runs of this revision, which CI repeats)
+     - comp_kick 0.062 / 0.078 / 0.086 mV at tt / ss / ff (row 0.15 mV), the planted fault caught at
+       0.499 mV at ff; adc_decide with a 0.07 ns largest step: no wrong decision at tt, ss and ff, every
+       code on its ideal at tt and ff (ss: two codes 1 LSB off with CAL_SKIP, each decision agreeing with
+       its residue), kick_mv 0.199 / 0.417 / 0.140 mV (CI run of df40636)
    * - P1
      - A 6-bit trim cannot hold both its step and range rows
      - serious

@@ -73,7 +73,7 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit a5c821b with an empty HOME, 2026-12-24 (69 min 56 s on 8 cores, exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+Run: bash .ci/run on a fresh clone of commit df40636 with an empty HOME, 2026-12-25 (83 min 28 s on 8 cores, with four development simulations running beside it; exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason).
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
@@ -81,12 +81,12 @@ was not simulated in that run (see its pending reason).
 | convert_cal_err | <= 0 |  |  |  |  | pending: not measured: adc_convert stopped before its end at every corner (see main_typical); its calibration ended with CAL_ERR low at tt and ss and high at ff (calibration_at_ff) |
 | convert_count | >= 32 |  |  |  |  | pending: not measured: adc_convert stopped before its end at every corner (see main_typical) |
 | fast_count | >= 32 |  |  |  |  | pending: not measured: adc_fast (3.0 us at tt) stopped with 'timestep too small' at 1.883 us (see whole_adc_time_step) |
-| step_count | >= 5 |  |  |  |  | pending: not measured at tt: adc_step stopped with 'timestep too small' at 273.3 ns; five conversions at ss and ff; see whole_adc_time_step |
-| mode_faults | <= 0 |  |  |  |  | pending: not measured at ff: adc_mode stopped with 'timestep too small' at 291.8 ns; met at tt and ss (no fault); see whole_adc_time_step |
-| mode_first_held | <= 0.5 | LSB |  |  |  | pending: not measured at ff: adc_mode stopped with 'timestep too small' at 291.8 ns; met at tt and ss; see whole_adc_time_step |
-| mode_count | >= 2 |  |  |  |  | pending: not measured at ff: adc_mode stopped with 'timestep too small' at 291.8 ns; three conversions at tt and ss; see whole_adc_time_step |
-| wrong_decisions | <= 0 |  |  |  |  | pending: not measured: adc_decide stopped with 'timestep too small' at 1.084 us (tt), 858 ns (ss), 887 ns (ff); see whole_adc_time_step |
-| decide_count | >= 9 |  |  |  |  | pending: not measured: adc_decide stopped with 'timestep too small' at every corner before its ninth conversion; see whole_adc_time_step |
+| step_count | >= 5 |  | 5 | 5 | 5 | met |
+| mode_faults | <= 0 |  | 0 | 0 | 0 | met |
+| mode_first_held | <= 0.5 | LSB | 0.001 | 0.0038 | 0 | met |
+| mode_count | >= 2 |  | 3 | 3 | 3 | met |
+| wrong_decisions | <= 0 |  | 0 | 0 | 0 | met |
+| decide_count | >= 9 |  | 9 | 9 | 9 | met |
 | bank_weights | <= 0.25 | units | 0.04737 | 0.04244 | 0.05329 | met |
 | bank_weights_measured | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_codes | >= 1 |  | 1 | 1 | 1 | met |
@@ -96,8 +96,8 @@ was not simulated in that run (see its pending reason).
 | sequencer_cosim_measured | >= 1 |  | 1 | 1 | 1 | met |
 | main_typical | <= 1.5 | LSB |  |  |  | pending: not met: adc_convert (5.4 us) stopped with 'timestep too small' at 1.464 us at tt (ss 1.658 us, ff 0.876 us), in its first conversions after CAL_DONE; its calibration at tt ended on trim 63 and code 100 in every bank with CAL_ERR low; see whole_adc_time_step |
 | main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met: adc_convert stopped with 'timestep too small' at every corner before its 32 conversions (see main_typical, whole_adc_time_step, calibration_at_ff) |
-| track_step | <= 0.5 | LSB |  |  |  | pending: not measured at tt: adc_step stopped with 'timestep too small' at 273.3 ns (first conversion); met at ss (0.024 LSB) and ff (0.007 LSB); see whole_adc_time_step |
-| ten_bits_in_period | <= 100 | ns |  |  |  | pending: not measured at tt: adc_step stopped with 'timestep too small' at 273.3 ns; met at ss (74.7 ns) and ff (36.6 ns); see whole_adc_time_step |
+| track_step | <= 0.5 | LSB | 0.0014 | 0.018 | 0.0001 | met |
+| ten_bits_in_period | <= 100 | ns | 48.68 | 74.45 | 38.2 | met |
 | cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run |
 | dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
@@ -174,23 +174,23 @@ notes); adc_convert, adc_fast and cal_mismatch still run with 0.1 ns. A run that
 too small' includes ngspice's retries at the failing point, so its s per ns reads high.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: the same CI run (bash .ci/run of commit a5c821b, eight runs at once on 8 cores). Transient analysis time from each run's ngspice log, one thread a run.
+Run: the same CI run (bash .ci/run of commit df40636, eight runs at once on 8 cores, four development simulations beside them). Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_convert | ff_1p32V_125C | 876 (stopped) | 31.0 | 2.13 | 97,442 | 9,191 |
-| adc_convert | ss_1p08V_m40C | 1658 (stopped) | 49.7 | 1.80 | 151,976 | 17,068 |
-| adc_convert | tt_1p20V_27C | 1464 (stopped) | 49.7 | 2.03 | 149,668 | 15,172 |
-| adc_step | ff_1p32V_125C | 760 | 9.7 | 0.77 | 30,476 | 7,824 |
-| adc_step | ss_1p08V_m40C | 760 | 11.6 | 0.91 | 36,677 | 7,765 |
-| adc_step | tt_1p20V_27C | 273 (stopped) | 6.4 | 1.40 | 19,124 | 2,794 |
-| adc_fast | tt_1p20V_27C | 1883 (stopped) | 78.4 | 2.50 | 238,976 | 19,748 |
-| adc_decide | ff_1p32V_125C | 887 (stopped) | 23.7 | 1.60 | 76,614 | 9,112 |
-| adc_decide | ss_1p08V_m40C | 858 (stopped) | 27.4 | 1.91 | 85,534 | 8,765 |
-| adc_decide | tt_1p20V_27C | 1084 (stopped) | 33.8 | 1.87 | 105,838 | 11,104 |
-| adc_mode | ff_1p32V_125C | 292 (stopped) | 7.8 | 1.60 | 25,034 | 3,024 |
-| adc_mode | ss_1p08V_m40C | 460 | 6.8 | 0.89 | 21,889 | 4,725 |
-| adc_mode | tt_1p20V_27C | 460 | 6.9 | 0.90 | 21,546 | 4,730 |
+| adc_convert | ff_1p32V_125C | 876 (stopped) | 36.7 | 2.52 | 97,442 | 9,191 |
+| adc_convert | ss_1p08V_m40C | 1658 (stopped) | 60.2 | 2.18 | 151,976 | 17,068 |
+| adc_convert | tt_1p20V_27C | 1464 (stopped) | 59.2 | 2.43 | 149,668 | 15,172 |
+| adc_step | ff_1p32V_125C | 760 | 15.2 | 1.20 | 36,568 | 11,031 |
+| adc_step | ss_1p08V_m40C | 760 | 17.1 | 1.35 | 42,468 | 10,997 |
+| adc_step | tt_1p20V_27C | 760 | 15.6 | 1.23 | 37,967 | 11,015 |
+| adc_fast | tt_1p20V_27C | 1883 (stopped) | 84.4 | 2.69 | 238,976 | 19,748 |
+| adc_decide | ff_1p32V_125C | 1150 | 17.4 | 0.91 | 58,012 | 16,678 |
+| adc_decide | ss_1p08V_m40C | 1150 | 20.2 | 1.05 | 65,761 | 16,625 |
+| adc_decide | tt_1p20V_27C | 1150 | 19.2 | 1.00 | 61,209 | 16,667 |
+| adc_mode | ff_1p32V_125C | 460 | 7.6 | 1.00 | 22,001 | 6,695 |
+| adc_mode | ss_1p08V_m40C | 460 | 8.9 | 1.16 | 25,123 | 6,684 |
+| adc_mode | tt_1p20V_27C | 460 | 8.1 | 1.05 | 23,098 | 6,695 |
 
 MOS count of each block of the top level (from adc_step's netlist):
 

@@ -151,16 +151,31 @@ signoff/pending. The sections after the first were written by the block's design
   OUTP against the clocks' four), flops clocked from VL as before: 74.7 ns, track_err 0.024 LSB at ss,
   and +-0.99 FS converting to 5 and 1018 at ff (6 and 1017 before). Runs: adc_step at ss and ff.
 
-- **Calibration at ff without mismatch ends off 100 (open).** adc_convert at ff_1p32V_125C (CI run of
-  this revision): trim 80 (+16 steps, about 4.4 mV), banks 5 to 7 at a = 7, b = 1 (code 100 by the
-  rule, but the two searches far apart), bank 8 at a = 6, b = 0 (CAL_ERR), bank 9 code 010; at tt and
-  ss the same netlist's calibration ends on trim 63 and a = 4, b = 5 in every bank (same CI run).
-  Searches with the halves exchanged moving apart by about 6 steps mean about 5 mV of offset that the
-  exchange does not cancel, while the trim search found 4.4 mV with nothing to trim: something at 125 C
-  and 1.32 V acts during the trim search and not, or the other way, in the bank tests (candidates: the
-  top plates' leakage through the off top switches during the TCAL wait, the trim's move against the
-  top switch's turn-off). Not found in this revision. The run then stopped with 'timestep too small' at
-  875.7 ns, after CAL_DONE, in its first conversions.
+- **Calibration at ff without mismatch ended off 100: the comparator decided wrongly with a 0.1 ns
+  largest step (cause found; fix: 0.07 ns).** What failed: adc_convert at ff_1p32V_125C (CI run of
+  a5c821b, 0.1 ns): trim 80 (+16 steps, about 4.4 mV), banks 5 to 7 at a = 7, b = 1, bank 8 at a = 6,
+  b = 0 (CAL_ERR), while tt and ss ended on trim 63 and a = 4, b = 5 in every bank. Runs: copies of
+  adc_convert's ff deck cut to 250 ns (the trim search and bank 5's two searches; development runs calff),
+  one option changed at a time, every comparison printed with the top plates' difference held 0.05 ns
+  before CLKC and the decision read 0.1 ns after VALID. With 0.1 ns the trim search ends on 80 and bank 5
+  on a = 7, b = 1, as in CI: its second comparison decides a held -4.289 mV the way of a positive input,
+  and the search then brackets a threshold near -4.4 mV (-4.557 mV decided one way, -4.289 mV the other).
+  Every time point is a 0.1 ns step through the comparator's regeneration, so the latch's growth is
+  integrated in two or three steps. With 0.07 ns and with a 0.02 ns reference (12,595 points against
+  3,697) every one of the 18 comparisons agrees with its held difference, the held differences agree
+  within 6 uV, and both end on trim 63 and a = 4, b = 5 (VALID 0.42 to 0.56 ns after CLKC, 1.00 ns for
+  the first comparison at 0.1 ns). The input (the sine of adc_convert or VIN held at VCM) changes
+  nothing. Tried and rejected: `chgtol=1e-16` with a 0.5 ns largest step (to let the truncation error
+  shorten the step only in regeneration) stopped with 'timestep too small' at 69 ns; reltol 5e-4 failed
+  the operating point's transient fallback. The 0.1 ns results of the whole-ADC benches are therefore
+  not trusted where a comparison is close: every whole-ADC bench moves to 0.07 ns.
+- **A 0.07 ns largest step makes 'timestep too small' rarer, not gone (open).** What failed: adc_convert at
+  ff_1p32V_125C with 0.07 ns (development run, signoff sim of adc_convert at that corner, eleven
+  simulations at once): the calibration ended on trim 63 and code 100 in every bank with CAL_ERR low
+  (bank 9 a = 4, b = 4), 15 conversions completed, and the run stopped at 2.562 us; the last accepted point
+  holds CLKC at 0.77 V on its rise, as in the 0.1 ns stops. 37,506 time points, 322,364 iterations,
+  4,021 s of analysis. Cause: the Newton divergence across CLKC's rise of the entry above, made less
+  likely by the shorter step. Not fixed in this revision.
 
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
