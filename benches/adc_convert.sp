@@ -36,7 +36,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk) v(xadc.ack) v(xadc.clkc)
-tran 0.5n $&tstop 0 0.1n
+* largest step 0.07 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged (design notes)
+tran 0.5n $&tstop 0 0.07n
 wrdata adc_convert.txt v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk) v(xadc.ack) v(xadc.clkc)
 rusage all
 .endc
