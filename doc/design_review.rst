@@ -53,7 +53,7 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - adc_mode (CAL_DONE 1 ns before CLK's falling edge, a CLK fall and rise inside every conversion);
        adc_convert counts from the first DRDY
      - Met at tt, ss and ff with a 0.07 ns largest step: three conversions, codes 665, no conversion
-       started by a mid-conversion edge, first held charge within 0.004 LSB (CI run of df40636)
+       started by a mid-conversion edge, first held charge within 0.004 LSB (CI runs of df40636 and 2f71dca)
    * - DR5
      - The model cannot know the sampling instant: model and transistors disagree near zero crossings
      - serious
@@ -87,10 +87,12 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - Simulation time: the main bench times out, CI overruns
      - serious
      - KLU, rshunt, xtrtol = 7, reltol = 2e-3 (design notes, second speed study); a 0.07 ns largest
-       step where it was run at three corners (adc_step, adc_decide, adc_mode); lean loop and banks
+       step where it was run at three corners (adc_convert, adc_step, adc_decide, adc_mode); lean loop
+       and banks
      - README simulation-time table; every bench's minutes 1.5 x its measured time
-     - 0.5 s/ns not met (README's simulation-time table); adc_convert, adc_fast and cal_mismatch, still
-       at a 0.1 ns largest step, stop with 'timestep too small' (pending ``whole_adc_time_step``)
+     - 0.5 s/ns not met (README's simulation-time table); adc_convert runs through at tt and ss and
+       stops with 'timestep too small' at ff after 15 conversions; adc_fast and cal_mismatch, still at a
+       0.1 ns largest step, stop too (pending ``whole_adc_time_step``)
    * - DR10
      - Comparator noise breaks the search at the planned test swing
      - serious
@@ -189,7 +191,7 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - comp_kick 0.062 / 0.078 / 0.086 mV at tt / ss / ff (row 0.15 mV), the planted fault caught at
        0.499 mV at ff; adc_decide with a 0.07 ns largest step: no wrong decision at tt, ss and ff, every
        code on its ideal at tt and ff (ss: two codes 1 LSB off with CAL_SKIP, each decision agreeing with
-       its residue), kick_mv 0.199 / 0.417 / 0.140 mV (CI run of df40636)
+       its residue), kick_mv 0.199 / 0.417 / 0.140 mV (CI runs of df40636 and 2f71dca)
    * - P1
      - A 6-bit trim cannot hold both its step and range rows
      - serious
@@ -215,5 +217,5 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - 0.5 s/ns target; the long runs first; planted faults on short block benches
      - README simulation-time table; CI's own time
-     - CI (bash .ci/run, fresh clone, empty HOME) took 69 min 56 s on 8 cores with every configuration;
-       0.5 s/ns not met (see DR9)
+     - CI (bash .ci/run, fresh clone, empty HOME) took 91 min 22 s on 8 cores with every configuration
+       (commit 2f71dca, adc_convert at 0.07 ns the longest run); 0.5 s/ns not met (see DR9)

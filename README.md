@@ -14,11 +14,12 @@ and of the project, its figure at each corner and the run that made it; what is 
 stands in signoff/pending with its reason, and CI prints that list.
 
 State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x
-VDD (within the kit's rated 1.65 V). The whole ADC calibrates at tt and ss (trim and every bank
-on code 100 without mismatch; not yet at ff) and converts, but its benches do not yet run reliably: ngspice 45 stops many
-whole-ADC runs with 'timestep too small' during a comparison, so main_typical and the other rows of
-adc_convert, adc_decide and cal_mismatch are not yet measured on the final netlist (design notes,
-section SAR loop, top level and whole-ADC benches; signoff/pending, whole_adc_time_step).
+VDD (within the kit's rated 1.65 V). The whole ADC calibrates at every corner (trim and every bank on
+code 100 without mismatch, CAL_ERR low) and converts: adc_convert meets main_typical at tt (0.69 LSB,
+217 uW) and holds 1.115 LSB at ss, but at ff ngspice 45 stops it with 'timestep too small' after 15
+conversions, and it still stops adc_fast and most cal_mismatch runs, which keep a 0.1 ns largest step
+(design notes, section SAR loop, top level and whole-ADC benches; signoff/pending, whole_adc_time_step).
+A simulated ns of the whole ADC costs more than the 0.5 s of wall time of the budget.
 
 ## Block diagram
 
@@ -73,13 +74,13 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit df40636 with an empty HOME, 2026-12-25 (83 min 28 s on 8 cores, with four development simulations running beside it; exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+Run: bash .ci/run on a fresh clone of commit 2f71dca with an empty HOME, 2026-12-25 (91 min 22 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS; two of its cal_mismatch runs, tt samples 1 and 2, ended by a stray SIGTERM, see design notes). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason).
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
 |---|---|---|---|---|---|---|
-| convert_cal_err | <= 0 |  |  |  |  | pending: not measured: adc_convert stopped before its end at every corner (see main_typical); its calibration ended with CAL_ERR low at tt and ss and high at ff (calibration_at_ff) |
-| convert_count | >= 32 |  |  |  |  | pending: not measured: adc_convert stopped before its end at every corner (see main_typical) |
+| convert_cal_err | <= 0 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.562 us there (see main_every_corner), after a calibration that ended with CAL_ERR low (CALSEQ lines of its log); met at tt and ss |
+| convert_count | >= 32 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.562 us there after 15 conversions (see main_every_corner); 42 at tt and 37 at ss |
 | fast_count | >= 32 |  |  |  |  | pending: not measured: adc_fast (3.0 us at tt) stopped with 'timestep too small' at 1.883 us (see whole_adc_time_step) |
 | step_count | >= 5 |  | 5 | 5 | 5 | met |
 | mode_faults | <= 0 |  | 0 | 0 | 0 | met |
@@ -94,11 +95,11 @@ was not simulated in that run (see its pending reason).
 | sequencer_cosim_reset | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_skip | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_measured | >= 1 |  | 1 | 1 | 1 | met |
-| main_typical | <= 1.5 | LSB |  |  |  | pending: not met: adc_convert (5.4 us) stopped with 'timestep too small' at 1.464 us at tt (ss 1.658 us, ff 0.876 us), in its first conversions after CAL_DONE; its calibration at tt ended on trim 63 and code 100 in every bank with CAL_ERR low; see whole_adc_time_step |
-| main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met: adc_convert stopped with 'timestep too small' at every corner before its 32 conversions (see main_typical, whole_adc_time_step, calibration_at_ff) |
+| main_typical | <= 1.5 | LSB | 0.69 |  |  | met |
+| main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met at ff: adc_convert at ff_1p32V_125C stopped with 'timestep too small' at 2.562 us after 15 conversions (its calibration ended on trim 63 and code 100 in every bank with CAL_ERR low); met at tt (0.69 LSB) and ss (1.115 LSB); see whole_adc_time_step |
 | track_step | <= 0.5 | LSB | 0.0014 | 0.018 | 0.0001 | met |
 | ten_bits_in_period | <= 100 | ns | 48.68 | 74.45 | 38.2 | met |
-| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run |
+| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2 at its operating point); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run; with a 0.07 ns largest step tt samples 1 and 3 and ss samples 1 and 2 ran through within 1 step (development runs; the other five not finished) |
 | dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
@@ -107,7 +108,7 @@ was not simulated in that run (see its pending reason).
 | sndr_nyquist | >= 55 | dB |  |  |  | pending: not built yet: the converter model |
 | sndr_low_frequency | >= 57 | dB |  |  |  | pending: not built yet: the converter model (a stretch row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
 | comparator_noise | <= 0.5 | mV | 0.27 | 0.2423 | 0.2964 | met |
-| power | <= 400 | uW |  |  |  | pending: not measured: adc_convert stopped before its conversions' record at tt (see main_typical) |
+| power | <= 400 | uW | 217.4 |  |  | met |
 | model_agrees | <= 1 | LSB |  |  |  | pending: not built yet: the converter model, which takes adc_convert's samples and bank codes |
 | fast_20msps | <= 1.5 | LSB |  |  |  | stretch, not measured |
 | sequencer_bench | <= 0 | failures |  |  |  | pending: not built yet as a signoff bench: the Verilator bench against the model's search; the Icarus test in tests/test_sequencer.py runs in pytest |
@@ -168,29 +169,30 @@ Budget: at most 0.5 s of wall per simulated ns for the whole ADC at every corner
 holds it with its figures and attempts, and the design notes' section Simulation speed of the whole ADC
 has the studies). Every whole-ADC bench runs with `.option method=trap xtrtol=7 reltol=2e-3 itl4=60 klu
 rshunt=1e12`, chosen by a convergence study against a tight-tolerance reference (xmu 0.4 added after
-trapezoidal ringing in comparisons, design notes), and a largest step of 0.07 ns in adc_step, adc_decide
-and adc_mode (a 0.1 ns step across CLKC's rise can leave Newton diverged: 'timestep too small', design
-notes); adc_convert, adc_fast and cal_mismatch still run with 0.1 ns. A run that stopped with 'timestep
+trapezoidal ringing in comparisons, design notes), and a largest step of 0.07 ns in adc_convert, adc_step,
+adc_decide and adc_mode (a 0.1 ns step across CLKC's rise can leave Newton diverged: 'timestep too
+small', and integrates the comparator's regeneration too coarsely to trust a close decision, design
+notes); adc_fast and cal_mismatch still run with 0.1 ns. A run that stopped with 'timestep
 too small' includes ngspice's retries at the failing point, so its s per ns reads high.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: the same CI run (bash .ci/run of commit df40636, eight runs at once on 8 cores, four development simulations beside them). Transient analysis time from each run's ngspice log, one thread a run.
+Run: the same CI run (bash .ci/run of commit 2f71dca, eight runs at once on 8 cores). Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_convert | ff_1p32V_125C | 876 (stopped) | 36.7 | 2.52 | 97,442 | 9,191 |
-| adc_convert | ss_1p08V_m40C | 1658 (stopped) | 60.2 | 2.18 | 151,976 | 17,068 |
-| adc_convert | tt_1p20V_27C | 1464 (stopped) | 59.2 | 2.43 | 149,668 | 15,172 |
-| adc_step | ff_1p32V_125C | 760 | 15.2 | 1.20 | 36,568 | 11,031 |
-| adc_step | ss_1p08V_m40C | 760 | 17.1 | 1.35 | 42,468 | 10,997 |
-| adc_step | tt_1p20V_27C | 760 | 15.6 | 1.23 | 37,967 | 11,015 |
-| adc_fast | tt_1p20V_27C | 1883 (stopped) | 84.4 | 2.69 | 238,976 | 19,748 |
-| adc_decide | ff_1p32V_125C | 1150 | 17.4 | 0.91 | 58,012 | 16,678 |
-| adc_decide | ss_1p08V_m40C | 1150 | 20.2 | 1.05 | 65,761 | 16,625 |
-| adc_decide | tt_1p20V_27C | 1150 | 19.2 | 1.00 | 61,209 | 16,667 |
-| adc_mode | ff_1p32V_125C | 460 | 7.6 | 1.00 | 22,001 | 6,695 |
-| adc_mode | ss_1p08V_m40C | 460 | 8.9 | 1.16 | 25,123 | 6,684 |
-| adc_mode | tt_1p20V_27C | 460 | 8.1 | 1.05 | 23,098 | 6,695 |
+| adc_convert | ff_1p32V_125C | 2562 (stopped) | 87.6 | 2.05 | 322,364 | 37,263 |
+| adc_convert | ss_1p08V_m40C | 5400 | 84.6 | 0.94 | 319,421 | 78,035 |
+| adc_convert | tt_1p20V_27C | 5400 | 87.4 | 0.97 | 330,136 | 78,248 |
+| adc_step | ff_1p32V_125C | 760 | 10.1 | 0.79 | 36,568 | 11,031 |
+| adc_step | ss_1p08V_m40C | 760 | 11.7 | 0.92 | 42,468 | 10,997 |
+| adc_step | tt_1p20V_27C | 760 | 10.6 | 0.84 | 37,967 | 11,015 |
+| adc_fast | tt_1p20V_27C | 1883 (stopped) | 62.1 | 1.98 | 238,976 | 19,748 |
+| adc_decide | ff_1p32V_125C | 1150 | 15.8 | 0.82 | 58,012 | 16,678 |
+| adc_decide | ss_1p08V_m40C | 1150 | 17.4 | 0.91 | 65,761 | 16,625 |
+| adc_decide | tt_1p20V_27C | 1150 | 16.2 | 0.84 | 61,209 | 16,667 |
+| adc_mode | ff_1p32V_125C | 460 | 5.6 | 0.74 | 22,001 | 6,695 |
+| adc_mode | ss_1p08V_m40C | 460 | 6.4 | 0.84 | 25,123 | 6,684 |
+| adc_mode | tt_1p20V_27C | 460 | 5.9 | 0.76 | 23,098 | 6,695 |
 
 MOS count of each block of the top level (from adc_step's netlist):
 

@@ -176,6 +176,41 @@ signoff/pending. The sections after the first were written by the block's design
   holds CLKC at 0.77 V on its rise, as in the 0.1 ns stops. 37,506 time points, 322,364 iterations,
   4,021 s of analysis. Cause: the Newton divergence across CLKC's rise of the entry above, made less
   likely by the shorter step. Not fixed in this revision.
+- **adc_convert with 0.07 ns: it runs through at tt and ss.** Runs: signoff sim of adc_convert at each
+  corner (development runs, eleven simulations at once). tt_1p20V_27C: CAL_DONE at 1006.4 ns, trim 63 and
+  a = 4, b = 5, code 100 in every bank, CAL_ERR low, 42 conversions, code error 0.69 LSB, 217.4 uW;
+  78,523 time points, 330,505 iterations, 6,905 s (1.28 s per simulated ns). ss_1p08V_m40C: CAL_DONE at
+  1464.7 ns, the same codes, 37 conversions, 1.115 LSB, 173.8 uW, 6,723 s. ff_1p32V_125C: stopped at
+  2.562 us (entry above). adc_convert moves to 0.07 ns with minutes = 175 (1.5 x 115 min).
+- **cal_mismatch with 0.07 ns, four of nine runs (development runs, not yet the bench's step).** signoff
+  sim of cal_mismatch with 0.07 ns at three corners, four runs at once; four runs ended before the rest
+  were stopped to free the cores for CI, each reaching CAL_DONE with CAL_ERR low, the trim search on the
+  model's trim, and code_dev_steps = 1 (a or b one step from the model's): tt sample 1 trim 64, codes
+  C9..C5 100 101 100 100 001, all equal to the model's; tt sample 3 (8 mV at INP) trim 47 (the model's
+  47, offset 4.5 mV), codes 100 100 011 100 100 against the model's 101 100 011 100 100; ss sample 1
+  trim 66, codes equal to the model's; ss sample 2 trim 52, codes 001 100 100 110 100, equal to the
+  model's. About 2,250 to 2,350 s a run (2.3 us simulated). The ff runs and tt sample 2 and ss sample 3
+  were not finished; cal_mismatch keeps 0.1 ns until they are. A run of adc_fast at tt with 0.07 ns was
+  stopped the same way after about 47 minutes, with no result.
+- **Two cal_mismatch runs of a CI run ended by a stray signal.** What failed: in the CI run of 2f71dca
+  cal_mismatch's tt samples 1 and 2 exited with -15 (SIGTERM) and no output, a minute after they started.
+  Cause: development runs of cal_mismatch on the same machine were stopped with a process-name pattern
+  (cal_mismatch.py) that also matched the CI run's processes. Fix: development runs are stopped by their
+  process IDs or run folders only. The bench and its netlist are unchanged since df40636, whose CI run
+  gave tt sample 1 one step and stopped tt sample 2 with 'timestep too small'; cal_mismatch at tt was
+  rerun on the CI clone of 2f71dca (signoff sim, three runs at once) to check them.
+- **Two more attempts at the stop itself (not adopted).** (a) The PSP103 model's noise node NOI carries
+  V(NOI)/mig with mig = 1e-40 when a device is off and a bias-dependent value when on (induced gate noise,
+  SWIGN = 1 in the kit's cards), and the operating point reports a singular matrix at one such node: with
+  SWIGN = 0 in a copy of the kit's cards (mig then stays 1e-40) adc_step at tt with 0.1 ns stopped at 273.29
+  ns as before (0.2 ns: 267.1 ns), so the noise node is not the cause. (b) Time points every 20 ps from
+  CLKC's rise to VALID's (an XSPICE oscillator steered by CLKC x (1 - VALID), driving a dac_bridge, whose
+  edges set the breakpoints; a digital output alone set none): adc_step at tt with 0.1 ns ran through with
+  held charges of -910.89 mV (reference -910.87 mV), codes 5 and 1018, track_err 0.0009 LSB, but at 13,374
+  time points against 11,015 for 0.07 ns alone; with 0.15 ns it stopped at 255.0 ns, at an edge with CLKC
+  low (the sampling). A run of adc_convert at ff with the oscillator and 0.07 ns was stopped after about 20
+  minutes to free the cores, with no result. Runs: development runs noi (sw0_0.1, sw0_0.2) and burst
+  (burst_0.1, burst_0.15) on copies of adc_step at tt_1p20V_27C.
 
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
