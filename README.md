@@ -99,7 +99,7 @@ was not simulated in that run (see its pending reason).
 | main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met at ff: adc_convert at ff_1p32V_125C stopped with 'timestep too small' at 2.562 us after 15 conversions (its calibration ended on trim 63 and code 100 in every bank with CAL_ERR low); met at tt (0.69 LSB) and ss (1.115 LSB); see whole_adc_time_step |
 | track_step | <= 0.5 | LSB | 0.0014 | 0.018 | 0.0001 | met |
 | ten_bits_in_period | <= 100 | ns | 48.68 | 74.45 | 38.2 | met |
-| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2 at its operating point); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run; with a 0.07 ns largest step tt samples 1 and 3 and ss samples 1 and 2 ran through within 1 step (development runs; the other five not finished) |
+| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2 at its operating point); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run; with a 0.07 ns largest step tt samples 1 and 3 and ss samples 1 and 2 ran through within 1 step, and at ff samples 1 and 3 stopped (230.8 and 562.3 ns) and sample 2 reached CAL_DONE with bank 9 saturated (a = b = 0, CAL_ERR) and banks 9, 8 and 6 one step below the model's, cause not found (development runs; tt sample 2 and ss sample 3 not run) |
 | dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |

@@ -189,16 +189,23 @@ signoff/pending. The sections after the first were written by the block's design
   C9..C5 100 101 100 100 001, all equal to the model's; tt sample 3 (8 mV at INP) trim 47 (the model's
   47, offset 4.5 mV), codes 100 100 011 100 100 against the model's 101 100 011 100 100; ss sample 1
   trim 66, codes equal to the model's; ss sample 2 trim 52, codes 001 100 100 110 100, equal to the
-  model's. About 2,250 to 2,350 s a run (2.3 us simulated). The ff runs and tt sample 2 and ss sample 3
-  were not finished; cal_mismatch keeps 0.1 ns until they are. A run of adc_fast at tt with 0.07 ns was
+  model's. About 2,250 to 2,350 s a run (2.3 us simulated). At ff_1p32V_125C with 0.07 ns (signoff sim
+  on a clone, three runs at once) samples 1 and 3 stopped with 'timestep too small' at 230.8 and 562.3 ns,
+  in the bank searches, and sample 2 reached CAL_DONE but stopped at 2.155 us, before the bench's end:
+  its CALSEQ lines give trim 56, codes C9..C5 000 (a = b = 0, saturated: CAL_ERR) 011 100 101 100 against
+  the model's 001 100 100 110 100 for the nominal array, banks 9, 8 and 6 one step below the model's and
+  bank 9 saturated: a calibration error at ff with mismatch, not yet explained (open). tt sample 2 and ss sample 3 were not
+  run with 0.07 ns; cal_mismatch keeps 0.1 ns until every run is made. A run of adc_fast at tt with 0.07 ns was
   stopped the same way after about 47 minutes, with no result.
 - **Two cal_mismatch runs of a CI run ended by a stray signal.** What failed: in the CI run of 2f71dca
   cal_mismatch's tt samples 1 and 2 exited with -15 (SIGTERM) and no output, a minute after they started.
   Cause: development runs of cal_mismatch on the same machine were stopped with a process-name pattern
   (cal_mismatch.py) that also matched the CI run's processes. Fix: development runs are stopped by their
   process IDs or run folders only. The bench and its netlist are unchanged since df40636, whose CI run
-  gave tt sample 1 one step and stopped tt sample 2 with 'timestep too small'; cal_mismatch at tt was
-  rerun on the CI clone of 2f71dca (signoff sim, three runs at once) to check them.
+  gave tt sample 1 one step and stopped tt sample 2 with 'timestep too small'. cal_mismatch at tt rerun on
+  the CI clone of 2f71dca (signoff sim, three runs at once) gave the same: sample 1 within 1 step (bank 8
+  a = 6, b = 7, code 110 against the model's 101; with 0.07 ns it ended on the model's 101), sample 2's
+  operating point failed ('timestep too small' at the initial time point), sample 3 within 1 step.
 - **Two more attempts at the stop itself (not adopted).** (a) The PSP103 model's noise node NOI carries
   V(NOI)/mig with mig = 1e-40 when a device is off and a bias-dependent value when on (induced gate noise,
   SWIGN = 1 in the kit's cards), and the operating point reports a singular matrix at one such node: with
