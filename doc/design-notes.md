@@ -196,7 +196,8 @@ signoff/pending. The sections after the first were written by the block's design
   the model's 001 100 100 110 100 for the nominal array, banks 9, 8 and 6 one step below the model's and
   bank 9 saturated: a calibration error at ff with mismatch, not yet explained (open). tt sample 2 and ss sample 3 were not
   run with 0.07 ns; cal_mismatch keeps 0.1 ns until every run is made. A run of adc_fast at tt with 0.07 ns was
-  stopped the same way after about 47 minutes, with no result.
+  stopped the same way after about 47 minutes, with no result; a second one, on a clone, had not ended
+  after 55 minutes when this revision's runs closed.
 - **Two cal_mismatch runs of a CI run ended by a stray signal.** What failed: in the CI run of 2f71dca
   cal_mismatch's tt samples 1 and 2 exited with -15 (SIGTERM) and no output, a minute after they started.
   Cause: development runs of cal_mismatch on the same machine were stopped with a process-name pattern
