@@ -27,8 +27,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - comp_trim (step, range, monotonic); cal_mismatch prints trim, a, b and code of every bank and has
        an 8 mV sample
      - comp_trim met at three corners: largest step 0.286 mV, range -17.4..+17.4 mV (local runs of
-       the final comparator); cal_mismatch's 8 mV sample (sample 3) stopped at 1.32 us at ss, before
-       CAL_DONE (local run, earlier loop); pending ``dr1_offset_8mv``
+       the final comparator); cal_mismatch's 8 mV sample (sample 3): within 1 step at tt, stopped at
+       1.77 us at ss after CAL_DONE, stopped at ff (CI runs of df40636 and 2f71dca, 0.1 ns); with
+       0.07 ns trim 47, the model's, within 1 step at tt (development run); pending ``dr1_offset_8mv``
    * - DR2
      - Search rule biases every bank upward; a perfect array ends on 101
      - serious
@@ -105,8 +106,10 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - Known capacitor errors per sample so that the model's codes reach 001 and 110; CAL_ERR low
      - cal_mismatch (command bench)
-     - Built (cal_mismatch, known errors per sample, model codes 001 and 110 reached); tt sample 1
-       within 1 step, ff CAL_ERR high, ss stopped (local runs, before the loop's setup fix)
+     - Built (cal_mismatch, known errors per sample, model codes 001 and 110 reached); with 0.1 ns tt
+       samples 1 and 3 within 1 step, ss sample 2 0 steps, six runs stopped (CI runs of df40636 and
+       2f71dca); with 0.07 ns four runs at tt and ss within 1 step, at ff two stopped and one ended with
+       CAL_ERR (development runs; pending ``leotrim:spec:cal_vs_model``)
    * - C2
      - A shared bootstrap overstresses the switches after a large input change
      - serious

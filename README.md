@@ -15,7 +15,8 @@ stands in signoff/pending with its reason, and CI prints that list.
 
 State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x
 VDD (within the kit's rated 1.65 V). The whole ADC calibrates at every corner (trim and every bank on
-code 100 without mismatch, CAL_ERR low) and converts: adc_convert meets main_typical at tt (0.69 LSB,
+code 100 without mismatch, CAL_ERR low; with mismatch one development run at ff ended with CAL_ERR,
+cause not found, signoff/pending cal_vs_model) and converts: adc_convert meets main_typical at tt (0.69 LSB,
 217 uW) and holds 1.115 LSB at ss, but at ff ngspice 45 stops it with 'timestep too small' after 15
 conversions, and it still stops adc_fast and most cal_mismatch runs, which keep a 0.1 ns largest step
 (design notes, section SAR loop, top level and whole-ADC benches; signoff/pending, whole_adc_time_step).

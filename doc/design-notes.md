@@ -162,13 +162,14 @@ signoff/pending. The sections after the first were written by the block's design
   and the search then brackets a threshold near -4.4 mV (-4.557 mV decided one way, -4.289 mV the other).
   Every time point is a 0.1 ns step through the comparator's regeneration, so the latch's growth is
   integrated in two or three steps. With 0.07 ns and with a 0.02 ns reference (12,595 points against
-  3,697) every one of the 18 comparisons agrees with its held difference, the held differences agree
+  3,697) every one of the 18 comparisons on a held difference of 0.24 mV or more agrees with its sign, the held differences agree
   within 6 uV, and both end on trim 63 and a = 4, b = 5 (VALID 0.42 to 0.56 ns after CLKC, 1.00 ns for
   the first comparison at 0.1 ns). The input (the sine of adc_convert or VIN held at VCM) changes
   nothing. Tried and rejected: `chgtol=1e-16` with a 0.5 ns largest step (to let the truncation error
   shorten the step only in regeneration) stopped with 'timestep too small' at 69 ns; reltol 5e-4 failed
   the operating point's transient fallback. The 0.1 ns results of the whole-ADC benches are therefore
-  not trusted where a comparison is close: every whole-ADC bench moves to 0.07 ns.
+  not trusted where a comparison is close: adc_convert moves to 0.07 ns, and adc_fast and cal_mismatch
+  follow once their runs at 0.07 ns are made.
 - **A 0.07 ns largest step makes 'timestep too small' rarer, not gone (open).** What failed: adc_convert at
   ff_1p32V_125C with 0.07 ns (development run, signoff sim of adc_convert at that corner, eleven
   simulations at once): the calibration ended on trim 63 and code 100 in every bank with CAL_ERR low
@@ -182,22 +183,22 @@ signoff/pending. The sections after the first were written by the block's design
   78,523 time points, 330,505 iterations, 6,905 s (1.28 s per simulated ns). ss_1p08V_m40C: CAL_DONE at
   1464.7 ns, the same codes, 37 conversions, 1.115 LSB, 173.8 uW, 6,723 s. ff_1p32V_125C: stopped at
   2.562 us (entry above). adc_convert moves to 0.07 ns with minutes = 175 (1.5 x 115 min).
-- **cal_mismatch with 0.07 ns, four of nine runs (development runs, not yet the bench's step).** signoff
-  sim of cal_mismatch with 0.07 ns at three corners, four runs at once; four runs ended before the rest
-  were stopped to free the cores for CI, each reaching CAL_DONE with CAL_ERR low, the trim search on the
-  model's trim, and code_dev_steps = 1 (a or b one step from the model's): tt sample 1 trim 64, codes
-  C9..C5 100 101 100 100 001, all equal to the model's; tt sample 3 (8 mV at INP) trim 47 (the model's
-  47, offset 4.5 mV), codes 100 100 011 100 100 against the model's 101 100 011 100 100; ss sample 1
-  trim 66, codes equal to the model's; ss sample 2 trim 52, codes 001 100 100 110 100, equal to the
-  model's. About 2,250 to 2,350 s a run (2.3 us simulated). At ff_1p32V_125C with 0.07 ns (signoff sim
-  on a clone, three runs at once) samples 1 and 3 stopped with 'timestep too small' at 230.8 and 562.3 ns,
-  in the bank searches, and sample 2 reached CAL_DONE but stopped at 2.155 us, before the bench's end:
-  its CALSEQ lines give trim 56, codes C9..C5 000 (a = b = 0, saturated: CAL_ERR) 011 100 101 100 against
-  the model's 001 100 100 110 100 for the nominal array, banks 9, 8 and 6 one step below the model's and
-  bank 9 saturated: a calibration error at ff with mismatch, not yet explained (open). tt sample 2 and ss sample 3 were not
-  run with 0.07 ns; cal_mismatch keeps 0.1 ns until every run is made. A run of adc_fast at tt with 0.07 ns was
-  stopped the same way after about 47 minutes, with no result; a second one, on a clone, had not ended
-  after 55 minutes when this revision's runs closed.
+- **cal_mismatch with 0.07 ns, seven of nine runs (development runs, not yet the bench's step).** signoff
+  sim of cal_mismatch with 0.07 ns at three corners, four runs at once; four runs at tt and ss ended before
+  the rest were stopped to free the cores for CI, each reaching CAL_DONE with CAL_ERR low, the trim search
+  on the model's trim, and code_dev_steps = 1 (a or b one step from the model's): tt sample 1 trim 64, codes
+  C9..C5 100 101 100 100 001, all equal to the model's; tt sample 3 (8 mV at INP) trim 47 (the model's 47,
+  offset 4.5 mV), codes 100 100 011 100 100 against the model's 101 100 011 100 100; ss sample 1 trim 66,
+  codes equal to the model's; ss sample 2 trim 52, codes 001 100 100 110 100, equal to the model's. About
+  2,250 to 2,350 s a run (2.3 us simulated). At ff_1p32V_125C with 0.07 ns (signoff sim on a clone, three
+  runs at once) samples 1 and 3 stopped with 'timestep too small' at 230.8 and 562.3 ns, in the bank
+  searches, and sample 2 reached CAL_DONE but stopped at 2.155 us, before the bench's end: its CALSEQ lines
+  give trim 56, codes C9..C5 000 (a = b = 0, saturated: CAL_ERR) 011 100 101 100 against the model's 001 100
+  100 110 100 for the nominal array, banks 9, 8 and 6 one step below the model's and bank 9 saturated: a
+  calibration error at ff with mismatch, not yet explained (open). tt sample 2 and ss sample 3 were not run
+  with 0.07 ns; cal_mismatch keeps 0.1 ns until every run is made. A run of adc_fast at tt with 0.07 ns was
+  stopped the same way after about 47 minutes, with no result; a second one, on a clone, had not ended after
+  55 minutes when this revision's runs closed.
 - **Two cal_mismatch runs of a CI run ended by a stray signal.** What failed: in the CI run of 2f71dca
   cal_mismatch's tt samples 1 and 2 exited with -15 (SIGTERM) and no output, a minute after they started.
   Cause: development runs of cal_mismatch on the same machine were stopped with a process-name pattern
