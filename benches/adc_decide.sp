@@ -16,11 +16,14 @@ adc_decide: whole Leotrim ADC with CAL_SKIP: every decision against the residue 
 .param fs=10e6
 .param lsb={2/1024}
 .option method=trap xmu=0.4 xtrtol=7 reltol=2e-3 itl4=60 klu rshunt=1e12
-Vdd vdd_s 0 {vdd}
+* Start state: a power-up under reset, not an operating point: every node starts at 0 V (uic) and VDD,
+* VREF and VCM ramp up in 2 ns while RST_N is low (at ff_1p32V_125C ngspice found an operating point only
+* through its transient fallback; the power-up gives the same comparisons: design notes).
+Vdd vdd_s 0 pwl(0 0 2n {vdd})
 Rdd vdd_s vdd 1
-Vref vref_s 0 {vref}
+Vref vref_s 0 pwl(0 0 2n {vref})
 Rref vref_s vref 5
-Vcm vcm_s 0 {vcm}
+Vcm vcm_s 0 pwl(0 0 2n {vcm})
 Rcm vcm_s vcm 5
 * differential input x (V): -0.99 V (first conversion, 250 ns), then +0.25, -0.25, -255.75, -256.25,
 * +256.25, +255.75 LSB, +0.99 V, -0.99 V; each level from 20 ns after a sampling edge
@@ -42,7 +45,7 @@ set wr_vecnames
 set wr_singlescale
 save v(x) v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(xadc.xcmp.xa) v(xadc.xcmp.xb) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * largest step 0.07 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged (design notes)
-tran 0.5n 1.15u 0 0.07n
+tran 0.5n 1.15u 0 0.07n uic
 wrdata adc_decide.txt v(x) v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(xadc.xcmp.xa) v(xadc.xcmp.xb) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 rusage all
 .endc

@@ -9,18 +9,20 @@ adc_mode: whole Leotrim ADC: CAL_DONE just before a CLK edge, CLK edges mid-conv
 * benches/adc_mode_post.py prints the conversions completed, each code, the comparisons of each, the
 * conversions started by a mid-conversion edge, and the first conversion's held charge against the last.
 * Sources as the plan's bench rules: VIN 50 ohm per side, CLK 50 ohm with 100 ps edges, VREF and VCM 5 ohm,
-* VDD 1 ohm. The operating point is found with RST_N low (dynamic gmin stepping at tt); reset then
-* defines every flop.
+* VDD 1 ohm. The run starts from a power-up under reset (below); reset then defines every flop.
 .include $ROOT/ip/leotrim_adc.sp
 .model cal_seq_rtl d_cosim simulation="$ROOT/build/rtl/cal_sequencer.so" delay=300p
 .param fs=10e6
 .param vdiff=0.3
 .option method=trap xmu=0.4 xtrtol=7 reltol=2e-3 itl4=60 klu rshunt=1e12
-Vdd vdd_s 0 {vdd}
+* Start state: a power-up under reset, not an operating point: every node starts at 0 V (uic) and VDD,
+* VREF and VCM ramp up in 2 ns while RST_N is low (at ff_1p32V_125C ngspice found an operating point only
+* through its transient fallback; the power-up gives the same comparisons: design notes).
+Vdd vdd_s 0 pwl(0 0 2n {vdd})
 Rdd vdd_s vdd 1
-Vref vref_s 0 {vref}
+Vref vref_s 0 pwl(0 0 2n {vref})
 Rref vref_s vref 5
-Vcm vcm_s 0 {vcm}
+Vcm vcm_s 0 pwl(0 0 2n {vcm})
 Rcm vcm_s vcm 5
 Vip vip_s 0 {vcm + vdiff/2}
 Rip vip_s vinp 50
@@ -40,7 +42,7 @@ set wr_vecnames
 set wr_singlescale
 save v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * largest step 0.07 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged (design notes)
-tran 0.5n 460n 0 0.07n
+tran 0.5n 460n 0 0.07n uic
 wrdata adc_mode.txt v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 rusage all
 .endc

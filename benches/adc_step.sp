@@ -14,11 +14,14 @@ adc_step: whole Leotrim ADC with CAL_SKIP: tracking of a full-scale step, conver
 .param fs=10e6
 .param vstep=0.495
 .option method=trap xmu=0.4 xtrtol=7 reltol=2e-3 itl4=60 klu rshunt=1e12
-Vdd vdd_s 0 {vdd}
+* Start state: a power-up under reset, not an operating point: every node starts at 0 V (uic) and VDD,
+* VREF and VCM ramp up in 2 ns while RST_N is low (at ff_1p32V_125C ngspice found an operating point only
+* through its transient fallback; the power-up gives the same comparisons: design notes).
+Vdd vdd_s 0 pwl(0 0 2n {vdd})
 Rdd vdd_s vdd 1
-Vref vref_s 0 {vref}
+Vref vref_s 0 pwl(0 0 2n {vref})
 Rref vref_s vref 5
-Vcm vcm_s 0 {vcm}
+Vcm vcm_s 0 pwl(0 0 2n {vcm})
 Rcm vcm_s vcm 5
 * step control: DRDY's rises counted by two toggling flops; the input is +FS after the first and second
 * rise, -FS otherwise (Q1 xor Q0). Bridges: thresholds inside the logic swing at every corner, 10 ps delays;
@@ -48,7 +51,7 @@ set wr_vecnames
 set wr_singlescale
 save v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(xadc.xloop.t0) v(cal_done) v(s01) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * largest step 0.07 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged (design notes)
-tran 0.5n 760n 0 0.07n
+tran 0.5n 760n 0 0.07n uic
 wrdata adc_step.txt v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(xadc.xloop.t0) v(cal_done) v(s01) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 rusage all
 .endc

@@ -61,9 +61,10 @@ KNOWN_ERRORS = {
 }
 DR1_SAMPLE = 3
 DR1_OFFSET_V = 8e-3         # in series with the comparator's INP (top plate n): +8 mV of offset
-# Stop: the slowest corner's CAL_DONE (ss) plus a margin; the post-processing fails if CAL_DONE has
-# not risen. CAL_DONE at tt: 955 ns (this bench at tt_1p20V_27C, sample 1); at ss later than 1.32 us
-# (this bench at ss_1p08V_m40C, sample 3, stopped there by a failed time step in the MSB's search).
+# The run ends about 22 ns after CAL_DONE (cal_stop of benches/run_stop.sp). TSTOP only bounds it: the
+# slowest corner's CAL_DONE (ss) plus a margin; the post-processing fails if CAL_DONE has not risen.
+# CAL_DONE at tt: 955 ns (this bench at tt_1p20V_27C, sample 1); at ss later than 1.32 us (this bench at
+# ss_1p08V_m40C, sample 3, stopped there by a failed time step in the MSB's search).
 TSTOP = 2.3e-6
 OPTIONS = "method=trap xmu=0.4 xtrtol=7 reltol=2e-3 itl4=60 klu rshunt=1e12"
 
@@ -124,15 +125,20 @@ def deck(header: str, netlist: str, caps: list[str], vref: str) -> str:
 .include {header}
 .include {netlist}
 .include leotrim_adc_cal.sp
+.include {ROOT}/benches/run_stop.sp
 .model cal_seq_rtl d_cosim simulation="{ROOT}/build/rtl/cal_sequencer.so" delay=300p
 .option {OPTIONS}
-Vdd vdd_s 0 {{vdd}}
+* Start state: a power-up under reset, not an operating point: every node starts at 0 V (uic) and VDD,
+* VREF and VCM ramp up in 2 ns while RST_N is low (at ff_1p32V_125C ngspice found an operating point only
+* through its transient fallback; the power-up gives the same comparisons: design notes).
+Vdd vdd_s 0 pwl(0 0 2n {{vdd}})
 Rdd vdd_s vdd 1
-Vref vref_s 0 {{vref}}
+Vref vref_s 0 pwl(0 0 2n {{vref}})
 Rref vref_s vref 5
-Vcm vcm_s 0 {{vcm}}
+Vcm vcm_s 0 pwl(0 0 2n {{vcm}})
 Rcm vcm_s vcm 5
-* inputs: +0.9 V differential at t = 0 (the operating point with VIN at VCM fails at ff_1p32V_125C),
+* inputs: +0.9 V differential at t = 0 (chosen when the run began from an operating point, which ngspice
+* did not find at ff_1p32V_125C with VIN at VCM),
 * at VCM from 8 ns, before RST_N rises at 10 ns; calibration does not sample them
 Vip vip_s 0 pwl(0 {{vcm+0.45}} 2n {{vcm+0.45}} 8n {{vcm}})
 Rip vip_s vinp 50
@@ -143,12 +149,17 @@ Rclk clk_s clk 50
 Vrst rst_n 0 pwl(0 0 10n 0 10.1n {{vdd}})
 Vskip cal_skip 0 0
 XADC vinp vinn vref vcm clk rst_n cal_skip d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cal_done cal_err vdd 0 {COPY}
+* the run ends about 22 ns after CAL_DONE rises (benches/run_stop.sp); TSTOP only bounds it
+XSTOP cal_done run_done cal_stop
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(cal_done) v(cal_err) v(xadc.clkc)
-tran 0.5n {TSTOP:g} 0 0.1n
+save v(cal_done) v(cal_err) v(xadc.clkc) v(run_done)
+stop when v(run_done) > 0.5
+* largest step 0.07 ns: with 0.1 ns the comparator's regeneration is integrated too coarsely to trust a
+* close decision, and a step across CLKC's edge can leave Newton diverged (design notes)
+tran 0.5n {TSTOP:g} 0 0.07n uic
 wrdata cal_wave.txt v(cal_done) v(cal_err) v(xadc.clkc)
 {reads}
 echo CAPS_DONE

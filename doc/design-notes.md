@@ -221,6 +221,38 @@ signoff/pending. The sections after the first were written by the block's design
   minutes to free the cores, with no result. Runs: development runs noi (sw0_0.1, sw0_0.2) and burst
   (burst_0.1, burst_0.15) on copies of adc_step at tt_1p20V_27C.
 
+- **The whole ADC's operating point at ff: a power-up under reset instead (fix).** What failed: at
+  ff_1p32V_125C dynamic gmin stepping, true gmin stepping and source stepping all failed on adc_convert's
+  deck (singular matrix reported at a PSP103 noise node of the top switch's bootstrap and at the loop's
+  RUNC), and ngspice reached a start only through its transient fallback; `.option nodedamping` on a copy
+  of the deck failed the same three ways (100 s for the operating point alone). Cause: not found; the loop
+  is a ring (CLKC, comparator, VALID, the timers, CLKC) that RST_N holds, and the solver meets it from
+  nodes that start far from any state of that ring. Fix (benches): every whole-ADC bench starts from a
+  power-up under reset, not from an operating point: every node at 0 V (`uic`), VDD, VREF and VCM ramping
+  up in 2 ns while RST_N is low until 10 ns. Run: copies of adc_convert's deck at ff_1p32V_125C cut to
+  200 ns (development runs opff/pu and opff/ref): the power-up and the transient fallback give the same
+  14 comparisons, CLKC's rises within 1 ps and the held differences within 5 uV (-8.578, -4.289, -2.144 mV
+  ...), except the first, an exact tie (zero input, trim at mid-code: +0.003 mV against -0.002 mV);
+  2,976 time points against 2,959, and no operating point to seek (the fallback took about 80 s).
+- **Runs end by count (run_stop.sp).** adc_convert and adc_fast ran to a fixed stop set from the slowest
+  corner (5.4 and 3.0 us), so tt and ff simulated conversions that no figure reads (42 at tt where 32 are
+  read), and cal_mismatch ran 0.8 to 1.3 us past CAL_DONE. Change (benches): an XSPICE counter of DRDY's
+  rises after CAL_DONE (conv_stop) and a 20 ns delay after CAL_DONE (cal_stop) drive `stop when`; the
+  fixed stops stay as bounds. Checked on a deck of ideal sources (DRDY every 100 ns, CAL_DONE at 250 ns):
+  the run ended at 3.4238 us, 13.8 ns after the 32nd DRDY rise after CAL_DONE, and 21.8 ns after
+  CAL_DONE for cal_stop; a `stop when` needs its vector among the saved ones (the first adc_fast run with
+  the counter printed 'no such node' and was stopped).
+- **Two attempts at a longer step between conversions (not adopted).** The conversions and the
+  calibration need the 0.07 ns largest step; the tracking time between conversions (about half of each
+  period at tt, a quarter at ss) does not, but ngspice takes one largest step for the whole run. (a) An
+  XSPICE square source switched on while the loop is busy, to cap the step: its edges act as breakpoints,
+  after each of which ngspice restarts at a tenth of the step (7, 1, 2, 4, 8, 16, 32 ps: 9,602 points in
+  96 ns against 1,371 at 0.07 ns). (b) A gated pair of 3 GHz currents in quadrature into a dummy
+  capacitor, whose truncation error caps the step while the loop is busy: 0.049 to 0.065 ns (mean
+  0.058 ns) while on, 0.5 ns while off; by the whole ADC's busy and quiet times that would save about
+  30 % of the points at tt but about 11 % at ss, the slowest run in CI, and it changes every step of
+  every bench. Runs: decks of ideal sources and an RC (development runs pace, paceq, sq).
+
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
 
