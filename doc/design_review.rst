@@ -25,11 +25,14 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - Offset trim found first by a binary search; now 7 bits on the top plates (P1, R6); a saturated
        trim search sets CAL_ERR
      - comp_trim (step, range, monotonic); cal_mismatch prints trim, a, b and code of every bank and has
-       an 8 mV sample
+       an 8 mV sample; trim_loop: the trim search with 8 mV in series with INP (+8 and -8 mV) in the
+       loop's timing (rows trim_search_8mv, trim_search_8mv_unsaturated)
      - comp_trim met at three corners: largest step 0.286 mV, range -17.4..+17.4 mV (local runs of
        the final comparator); cal_mismatch's 8 mV sample (sample 3): within 1 step at tt, stopped at
        1.77 us at ss after CAL_DONE, stopped at ff (CI runs of df40636 and 2f71dca, 0.1 ns); with
-       0.07 ns trim 47, the model's, within 1 step at tt (development run); pending ``dr1_offset_8mv``
+       0.07 ns trim 47, the model's, within 1 step at tt (development run); pending ``dr1_offset_8mv``;
+       trim_loop met at three corners: the +8 / -8 mV searches end on 34 / 93, 0.53 / 0.47 step (tt),
+       0.78 / 0.22 (ss), 0.16 / 0.84 (ff) from the cancelling code, unsaturated (local runs of 6f61cba)
    * - DR2
      - Search rule biases every bank upward; a perfect array ends on 101
      - serious
@@ -161,8 +164,11 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - The capacitive trim on the integrating nodes follows I/gm: 3.6 times over the corners
      - serious
      - A 7-bit trim array on the top plates (capacitor ratio times VREF), reviewed before it was built
-     - comp_trim at three corners
-     - See DR1
+     - comp_trim at three corners; trim_loop (a code right after its complement and the largest flips,
+       in the loop's timing, rows trim_loop_settled and trim_loop_margin)
+     - See DR1; trim_loop met at three corners: top plates within 0.0013 / 0.0009 / 0.0019 step of the
+       code's level at the next CLKC, settled 5.02 / 6.87 / 4.16 ns before it (tt / ss / ff, local runs
+       of 6f61cba)
    * - R7
      - Benches stop too close to their work; STEP pulses after CAL_DONE
      - serious
@@ -199,15 +205,19 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - A 6-bit trim cannot hold both its step and range rows
      - serious
      - 7-bit signed trim, nominal step about 0.28 mV; TRIM 7 bits in sequencer, tests and model
-     - comp_trim; tests/test_calibration.py, tests/test_sequencer.py
-     - See DR1 and R6
+     - comp_trim; trim_loop (step on the drawn array); tests/test_calibration.py, tests/test_sequencer.py
+     - See DR1 and R6; trim_loop's step on the drawn array 0.271 / 0.274 / 0.268 mV (tt / ss / ff, local
+       runs of 6f61cba)
    * - P2
      - A top-plate trim acts only if it moves after the top switch opens, in both modes
      - serious
      - The trim moves with TMV = (ACT and CAL_DONE) or POST, both after the top switches are sensed off
-     - cal_mismatch's 8 mV sample; adc_convert prints the trim code
+     - cal_mismatch's 8 mV sample; adc_convert prints the trim code; trim_loop (TMV from POST after the
+       top switches open, in the loop's timing, with the 8 mV search)
      - POST = GO and PD and OFF, so in calibration TMV also waits for both top switches sensed off
-       (reading of the loop); the 8 mV sample is pending (see DR1)
+       (reading of the loop); the 8 mV sample is pending (see DR1); trim_loop: with TMV 2.2 ns after
+       the top switches open (ss) the trim acts and both 8 mV searches end within one step of the
+       cancelling code at three corners (local runs of 6f61cba)
    * - P3
      - The interlock must sense the switch's gate at every corner and hold every first move
      - serious

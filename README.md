@@ -77,6 +77,8 @@ first line. "pending" rows are in signoff/pending with their reason.
 <!-- RESULTS BEGIN (tools/results_table.py) -->
 Run: bash .ci/run on a fresh clone of commit 2f71dca with an empty HOME, 2026-12-25 (91 min 22 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS; two of its cal_mismatch runs, tt samples 1 and 2, ended by a stray SIGTERM, see design notes). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason).
+The rows trim_loop_settled to trim_loop_measured (bench trim_loop) are not in that run: their figures are
+local `signoff sim signoff/leotrim.toml trim_loop` runs of commit 6f61cba at each corner.
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
 |---|---|---|---|---|---|---|
@@ -152,6 +154,11 @@ was not simulated in that run (see its pending reason).
 | trim_move | <= 1.5 | ns | 0.4902 | 0.9179 | 0.6158 | met |
 | trim_return | <= 5 | ns | 0.8384 | 1.286 | 0.7331 | met |
 | trim_settled | >= 1 |  | 1 | 1 | 1 | met |
+| trim_loop_settled | <= 0.1 | steps | 0.001292 | 0.0009101 | 0.001931 | met (local runs of 6f61cba) |
+| trim_loop_margin | >= 0 | ns | 5.021 | 6.871 | 4.164 | met (local runs of 6f61cba) |
+| trim_search_8mv | <= 1 | steps | 0.5312 | 0.7812 | 0.8438 | met (local runs of 6f61cba) |
+| trim_search_8mv_unsaturated | <= 0 |  | 0 | 0 | 0 | met (local runs of 6f61cba) |
+| trim_loop_measured | >= 1 |  | 1 | 1 | 1 | met (local runs of 6f61cba) |
 | comparator_half_lsb_delay | <= 2 | ns | 0.8806 | 1.779 | 0.5822 | met |
 | comparator_delay_measured | >= 1 |  | 1 | 1 | 1 | met |
 | comparator_decisions | >= 1 |  | 1 | 1 | 1 | met |

@@ -540,7 +540,7 @@ largest magnitude over that window. q = charge drawn from ideal 0.5 V inputs by 
    Return to within 0.1 step of the untrimmed level: 1.29 ns at ss, 0.73 ns at ff (comp_trim, T = 95/33
    worst), against the 10 ns window the review measured. The review's loop-timed test (each code right
    after its complement, the +-8 mV search at ss) is not built; the return row (within 0.1 step, <= 5 ns)
-   covers the plates' state at the next opening.
+   covers the plates' state at the next opening. (Built since as trim_loop, entry 15.)
 9. **Review finding 2 (pair size): 11.2u/0.35u, same W*L as 8u/0.5u at twice the W/L, as the review
    proposed;** integrating MIM 5.5u (about 55 fF a node). One netlist: comp_noise 0.286 mV at
    ff_1p32V_125C (noise_ff), comp_delay 0.5 LSB 1.715 ns at ss_1p08V_m40C (delay_ss), comp_kick
@@ -570,6 +570,31 @@ largest magnitude over that window. q = charge drawn from ideal 0.5 V inputs by 
    >= 17.34 mV, INL <= 0.057 step, move <= 0.92 ns, return <= 1.29 ns at all three corners; drv_settle
    met at all three corners; offset sigma 3.42 mV (30 samples, tt); the planted fault (dummies removed)
    gives kick_int 0.499 mV at ff (fault_kick_ff).
+15. **The trim in the loop's own timing (trim_loop, design review DR1, P2): met at three corners.**
+   The comparator, its trim capacitors on the drawn array's top plates, both top switches, the trim
+   code through the sequencer's buf_1 and TMV from the loop's a21o_1, timed as the whole ADC's trim
+   search runs a calibration step (its shortest step at each corner, from adc_convert's deck cut to
+   300 ns: development runs on 9009095). TMV rises 2.2 ns after the top switches open and 8.0 ns before
+   CLKC at ss (5.8 ns at tt, 4.8 ns at ff); the code changes with ACK, 1.6 ns after CLKC falls at ss,
+   while TMV is low. TMV falls 0.3 to 0.7 ns before the top switches close and the reset lasts 9.5 ns
+   at ss, so the previous code's return is over before the plates float again. Figures (signoff sim, trim_loop, commit 6f61cba, tt / ss / ff): top plates at the
+   next CLKC within 0.0013 / 0.0009 / 0.0019 step of the code's level over 63 <-> 64, 0 <-> 127,
+   1 <-> 64, 95 <-> 96 and 33 <-> 32; the last excursion beyond 0.1 step 5.02 / 6.87 / 4.16 ns before
+   CLKC (worst pair 95 -> 96 or 33 -> 32); step 0.271 / 0.274 / 0.268 mV on the drawn array. The
+   +8 mV and -8 mV searches end on 34 and 93 at every corner, 0.53 / 0.78 / 0.16 and 0.47 / 0.22 /
+   0.84 step from the cancelling code, neither saturated. With CLKC 0.27 ns after TMV (a development
+   copy at tt) the bench reads 15.8 steps and -0.40 ns: it sees an unsettled trim.
+16. **trim_loop's first reference was off by 0.08 step at ss.** What failed: trim_loop at
+   ss_1p08V_m40C, first cut: every pair 0.081 to 0.087 step from its reference, complements or not.
+   Cause: the reference ran its code alone after the first reset from the operating point, the pairs
+   after a second reset; at ss the first reset leaves the top plates' difference about 23 uV (0.08 step)
+   off that of later resets (0.001 step at tt and ff), the top switches' first boost from the operating
+   point. The trim search's first comparison (T = 64) follows that first reset in the whole ADC too.
+   Fix: the reference runs the same two comparisons with TMV held low through the first. Runs: trim_loop
+   ss (development runs tl_ss, then tl2_ss: 0.0009 step).
+17. **trim_loop printed a margin of exactly 1 ns.** What failed: trim_loop at tt_1p20V_27C, first run:
+   trim_loop_margin_ns = 1 while every pair printed about 5 ns. Cause: the running minimum started at
+   1. Fix: it starts at 1e3. Run: trim_loop tt (development run tl2_tt: 5.02 ns).
 
 ### Independent review of the trim proposal (before it was built)
 Runs are hand decks in development runs (NAME.sp, NAME.log).
