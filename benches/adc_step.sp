@@ -25,12 +25,15 @@ Vcm vcm_s 0 pwl(0 0 2n {vcm})
 Rcm vcm_s vcm 5
 * step control: DRDY's rises counted by two toggling flops; the input is +FS after the first and second
 * rise, -FS otherwise (Q1 xor Q0). Bridges: thresholds inside the logic swing at every corner, 10 ps delays;
-* the level reaches the input through a 1 ns ramp.
+* the level reaches the input through a 1 ns ramp. The flops are cleared while RST_N is low: DRDY rises
+* and falls once during the power-up, before reset has settled the loop.
 Vlo lo 0 0
-aDRDY [drdy lo] [ddrdy dlo] step_in
+aDRDY [drdy lo rst_n] [ddrdy dlo drstn] step_in
 .model step_in adc_bridge in_low=0.45 in_high=0.6 rise_delay=10p fall_delay=10p
-aQ0 nq0 ddrdy dlo dlo q0 nq0 step_ff
-aQ1 nq1 nq0 dlo dlo q1 nq1 step_ff
+aCLR drstn dclr step_inv
+.model step_inv d_inverter rise_delay=10p fall_delay=10p
+aQ0 nq0 ddrdy dlo dclr q0 nq0 step_ff
+aQ1 nq1 nq0 dlo dclr q1 nq1 step_ff
 .model step_ff d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 aX [q0 q1] sx step_xor
 .model step_xor d_xor rise_delay=10p fall_delay=10p
