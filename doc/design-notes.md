@@ -234,6 +234,13 @@ signoff/pending. The sections after the first were written by the block's design
   14 comparisons, CLKC's rises within 1 ps and the held differences within 5 uV (-8.578, -4.289, -2.144 mV
   ...), except the first, an exact tie (zero input, trim at mid-code: +0.003 mV against -0.002 mV);
   2,976 time points against 2,959, and no operating point to seek (the fallback took about 80 s).
+- **adc_step's input sequence shifted by the power-up.** What failed: adc_step at ff_1p32V_125C from the
+  power-up start held +906 mV in conversion 1 (the -0.99 FS level was due) and printed track_err 1013.8 LSB
+  (development run step_ff2). Cause: the bench's step control counts DRDY's rises in two XSPICE flops;
+  during the power-up DRDY rises to 1.1 V at 1.7 ns and falls before reset has settled the loop, one rise
+  more than from an operating point. Fix (bench): the two flops are cleared while RST_N is low. The post
+  scripts count conversions from CAL_DONE's rise at VDD/2, which the power-up does not reach (CAL_DONE
+  rises to 0.24 V at 0.8 ns, with VDD at 0.5 V, then falls: the copy of adc_convert's deck at ff).
 - **Runs end by count (run_stop.sp).** adc_convert and adc_fast ran to a fixed stop set from the slowest
   corner (5.4 and 3.0 us), so tt and ff simulated conversions that no figure reads (42 at tt where 32 are
   read), and cal_mismatch ran 0.8 to 1.3 us past CAL_DONE. Change (benches): an XSPICE counter of DRDY's
