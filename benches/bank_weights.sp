@@ -49,7 +49,11 @@ B5_2 c5_2 0 v={sel(14)}
 XCA topp topn bp bp bp bp bp bp bp bp bp bp
 + kp9a kp9b kp9c kp8a kp8b kp8c kp7a kp7b kp7c kp6a kp6b kp6c kp5a kp5b kp5c
 + bp bp bp bp bp bp bp bp bp bp
-+ kn9a kn9b kn9c kn8a kn8b kn8c kn7a kn7b kn7c kn6a kn6b kn6c kn5a kn5b kn5c 0 cdac_array
++ kn9a kn9b kn9c kn8a kn8b kn8c kn7a kn7b kn7c kn6a kn6b kn6c kn5a kn5b kn5c
++ 0 0 0 0 0 0 tmp 0 0 0 0 0 0 tmn 0 cdac_array
+* the array's offset trim at rest: bit nets on GND, middle nodes floating (1 TOhm DC path)
+RTMP tmp 0 1T
+RTMN tmn 0 1T
 XK9 kp9a kp9b kp9c kn9a kn9b kn9c vin vin up dn mid trk c9_0 c9_1 c9_2 vref vcm vdd 0 cdac_bank
 XK8 kp8a kp8b kp8c kn8a kn8b kn8c vin vin up dn mid trk c8_0 c8_1 c8_2 vref vcm vdd 0 cdac_bank
 XK7 kp7a kp7b kp7c kn7a kn7b kn7c vin vin up dn mid trk c7_0 c7_1 c7_2 vref vcm vdd 0 cdac_bank

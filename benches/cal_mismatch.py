@@ -14,7 +14,8 @@ edges). The bench writes, in $SIGNOFF_DIR:
                       (design review DR1). The product's top level has neither.
   cal_mismatch.sp     the deck: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the copy, the sources, one
                       transient; it writes CAL_DONE, CAL_ERR and CLKC (cal_wave.txt) and echoes every
-                      capacitor on a top plate or a trim array's middle node as "CAP device farad".
+                      capacitor on a top plate or a trim array's middle node (the array's ports TPM,
+                      TNM) as "CAP device farad".
 and runs ngspice there; benches/cal_mismatch_post.py then gives the model the run's capacitances and
 trim and compares every bank's a, b and code. Exits non-zero when the simulation fails, CAL_DONE does
 not rise, CAL_ERR is high, or a CALSEQ line, a capacitor group or a value is missing.
@@ -195,7 +196,7 @@ def main() -> None:
         raise post.BenchError(f"{len(arr_inst)} instances of {post.ARRAY}")
     amap = arr_inst[0].nets
     tops = {aliases.get(amap["topp"], amap["topp"]), aliases.get(amap["topn"], amap["topn"])}
-    middles = {f"{t.path}.{m}" for t in flat.instances.get(post.TRIM, []) for m in ("mu", "md")}
+    middles = {aliases.get(amap[f"t{s}m"], amap[f"t{s}m"]) for s in "pn" if f"t{s}m" in amap}
     keep = tops | middles
     caps = sorted({c.device for c in flat.caps
                    if {aliases.get(c.a, c.a), aliases.get(c.b, c.b)} & keep})

@@ -6,7 +6,7 @@ nominal array (no mismatch, half a trim step of residual offset) with each sampl
 typical, high (wcs, +10 %) and low (bcs, -10 %) capacitance; the extras are fixed capacitors.
     python3 benches/cal_mismatch_choose.py [NETLIST ...]
 NETLIST: the array's netlist (default ip/cdac_array.sp; give the extracted one to match sign-off) and
-any other cells; ip/trim_caps.sp and the top level are added. Prints each sample's codes C9..C5 and
+any other cells; the top level is added (the trim capacitors are the array's). Prints each sample's codes C9..C5 and
 its a and b, and fails if the three samples do not reach both 001 and 110 at typical or a search
 saturates at any of the three.
 """
@@ -41,7 +41,7 @@ def codes_for(netlist: str, sample: int, scale: float, vref: float = 1.0):
 
 def main() -> int:
     files = sys.argv[1:] or [str(ROOT / "ip" / "cdac_array.sp")]
-    netlist = "\n".join(Path(f).read_text() for f in files + [str(ROOT / "ip" / "trim_caps.sp")])
+    netlist = "\n".join(Path(f).read_text() for f in files)
     reached, ok = set(), True
     for sample in sorted(bench.KNOWN_ERRORS):
         for corner, scale in CAP_SCALE.items():

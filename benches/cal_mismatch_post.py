@@ -16,10 +16,11 @@ From the capacitances, each half of the CDAC as the model sees it (model.calibra
                        (the two halves' bottom plates always move in opposite directions) and twice
                        its value goes into the top-plate rest, so the total stays the plate's own;
   top                  the rest of the plate: capacitors to nets that do not move in a bank test, and
-                       each trim array's load Cb (Cm - Cb) / Cm (bridge Cb, middle node's total Cm).
+                       its trim array's load Cb (Cm - Cb) / Cm (bridge Cb, middle node's total Cm).
                        Transistor capacitances on the plate (top switch, comparator input) are not
                        read: a fraction of a percent of about 2.3 pF, a common scale of the steps.
-The trim: each trim code T's voltage at the comparator, from the trim array's capacitances,
+The trim: the bridged arrays drawn in the array (ports TPk, TPM on half P: the comparator's TD array;
+TNk, TNM on half N: its TU array). Each trim code T's voltage at the comparator, from their capacitances,
   V(T) = sign x VREF x Cb x (sum of the selected bits' capacitors) / Cm / C_total(plate),
 with the sign-magnitude code of model.calibration.trim_code. The run's trim search ended on T, so the
 residual offset lies between -(V(T+1) - V(T)) and 0; the model takes its middle (the comparator's own
@@ -49,7 +50,6 @@ from model.calibration import (CALIBRATED, TRIM_MAX, Comparator, Half, bank_code
                                bank_search, nominal_codes, trim_code, trim_search)
 
 ARRAY = "cdac_array"
-TRIM = "trim_caps"
 BANK_BITS = "abc"                     # bank capacitor of code bit 0, 1, 2 (0.5, 1, 2 units)
 TRIM_BITS = 6                         # magnitude bits of the trim array
 
@@ -183,7 +183,7 @@ def expected_comparisons(seq: CalSeq) -> int:
 class Array:
     p: Half
     n: Half
-    trim_v: np.ndarray | None       # V(T) for T = 0..127, None if the top level has no trim array
+    trim_v: np.ndarray | None       # V(T) for T = 0..127, None if the array has no trim ports
     units: dict[str, float]         # capacitance of each group (F), for printing
     trim_caps: dict[str, float]     # bridge, middle-node total and bit capacitors (F), for printing
 
@@ -197,8 +197,8 @@ def build(flat: Flat, values: dict[str, float], vref: float, counts: dict[str, i
     amap = arrays[0].nets
     alias = lambda n: flat.aliases.get(n, n)             # noqa: E731
     tops = {"p": alias(amap["topp"]), "n": alias(amap["topn"])}
-    trims = flat.instances.get(TRIM, [])
-    middles = {f"{t.path}.{m}" for t in trims for m in ("mu", "md")}
+    has_trim = all(f"t{s}m" in amap for s in "pn")
+    middles = {alias(amap[f"t{s}m"]) for s in "pn"} if has_trim else set()
     relevant = [c for c in flat.caps
                 if {alias(c.a), alias(c.b)} & (set(tops.values()) | middles)]
     missing = [c.device for c in relevant if c.device not in values]
@@ -251,20 +251,14 @@ def build(flat: Flat, values: dict[str, float], vref: float, counts: dict[str, i
     # trim arrays
     trim_v = None
     trim_caps: dict[str, float] = {}
-    if trims:
-        if len(trims) != 1:
-            raise BenchError(f"{len(trims)} trim arrays in the top level, 1 expected")
-        t = trims[0]
+    if has_trim:
         per_side = {}
-        for side, mid, inport in (("u", "mu", "inp"), ("d", "md", "inn")):
-            mnet = f"{t.path}.{mid}"
-            topnet = alias(t.nets[inport])
-            s = next((k for k, v in tops.items() if v == topnet), None)
-            if s is None:
-                raise BenchError(f"trim array port {inport.upper()} is not on a top plate ({topnet})")
+        for side, s in (("u", "n"), ("d", "p")):    # TU on INP = top plate n, TD on INN = top plate p
+            mnet = alias(amap[f"t{s}m"])
+            topnet = tops[s]
             cm = cb = 0.0
             bits = np.zeros(TRIM_BITS)
-            bitnets = {alias(t.nets[f"t{side}{k}"]): k for k in range(TRIM_BITS)}
+            bitnets = {alias(amap[f"t{s}{k}"]): k for k in range(TRIM_BITS)}
             for c in relevant:
                 a, b = alias(c.a), alias(c.b)
                 if mnet not in (a, b):

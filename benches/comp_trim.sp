@@ -1,6 +1,8 @@
 * comp_trim: the comparator's offset trim on the top plates (design review DR1, R6, P1)
-* Both CDAC halves with every plate on VCM (selected bank plates on VCM, the others on GND), the trim
-* capacitors on the top plates. One comparison: top plates held at VCM +- VIN/2 by ideal switches
+* The drawn array (cdac_array, extracted once the layout is built) with every plate on VCM (selected
+* bank plates on VCM, the others on GND) and its trim capacitors: half P (topp, the comparator's INN)
+* carries the TD array, half N (topn, INP) the TU array; the bridges' middle nodes mp, mn float
+* (1 TOhm DC path). One comparison: top plates held at VCM +- VIN/2 by ideal switches
 * until 0.5 ns, TMV rises at 0.6 ns (the trim moves), CLKC rises at 2.1 ns; decision = sign of
 * V(XB) - V(XA) at 6 ns (XA falls for OUTP).
 * Codes: the sequencer's offset-binary T, mapped as the RTL does: TRIM6 = T >= 64, magnitude
@@ -34,9 +36,11 @@ VSW sw 0 PWL(0 1 0.5n 1 0.52n 0)
 SP topn rp sw 0 swm
 SN topp rn sw 0 swm
 .model swm sw vt=0.5 vh=0.1 ron=1 roff=1e13
-XCP topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 cdac_half
-XCN topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 cdac_half
-XTC topn topp tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 0 trim_caps
+XCA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm
++ td5 td4 td3 td2 td1 td0 mp tu5 tu4 tu3 tu2 tu1 tu0 mn 0 cdac_array
+RMP mp 0 1T
+RMN mn 0 1T
 XD topn topp clkc tmv t6 t5 t4 t3 t2 t1 t0 op on va tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vref vdd 0 comparator
 Xw1 op vss cparasitic c=10f
 Xw2 on vss cparasitic c=10f

@@ -68,7 +68,11 @@ XTP topp vcm vref topsw offp vdd 0 top_switch
 XTN topn vcm vref topsw offn vdd 0 top_switch
 XA topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd kp9a kp9b kp9c kp8a kp8b kp8c kp7a kp7b kp7c
 + kp6a kp6b kp6c kp5a kp5b kp5c bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bnd kn9a kn9b kn9c kn8a kn8b kn8c
-+ kn7a kn7b kn7c kn6a kn6b kn6c kn5a kn5b kn5c 0 cdac_array
++ kn7a kn7b kn7c kn6a kn6b kn6c kn5a kn5b kn5c
++ 0 0 0 0 0 0 tmp 0 0 0 0 0 0 tmn 0 cdac_array
+* the array's offset trim at rest: bit nets on GND, middle nodes floating (1 TOhm DC path)
+RTMP tmp 0 1T
+RTMN tmn 0 1T
 XDP9 bp9 up dn mid9 vref vcm vdd 0 cdac_driver s=254
 XDN9 bn9 dn up mid9 vref vcm vdd 0 cdac_driver s=254
 XDP8 bp8 up dn mid8 vref vcm vdd 0 cdac_driver s=126

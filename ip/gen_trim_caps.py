@@ -2,10 +2,14 @@
 # ------------------------------------------------------------------------------------------------
 # gen_trim_caps.py: writes ip/trim_caps.sp, the offset trim's capacitors
 # ------------------------------------------------------------------------------------------------
-"""Generate ip/trim_caps.sp: the comparator offset trim's two bridged binary arrays.
+"""Generate ip/trim_caps.sp: the comparator offset trim's two bridged binary arrays, as a schematic.
 
 Run from the project root: python3 ip/gen_trim_caps.py
 One cap_cmim instance per drawn unit (never m=), so each unit draws its own mismatch.
+The trim's design (BRIDGE_UNITS, BITS) is read from here by ip/gen_cdac_array.py, which puts the same
+arrays into the drawn array (cdac_array, layout/cdac_array.py's trim rows); every bench on the drawn
+array simulates them extracted. ip/trim_caps.sp, with estimated wire loads, serves the benches that
+run on the schematic halves (cdac_half): comp_kick.
 
 Each top plate (INP, INN) carries one array. A bridge of BRIDGE units joins the top plate to a floating
 middle node M; bits k = 0..5 of 2**k units join M to their bottom nets (TUk on INP, TDk on INN), which the
@@ -20,7 +24,9 @@ UNIT = "w=1.65u l=1.65u"   # 4.35 fF, as ip/gen_cdac_half.py
 HALF = "w=1.15u l=1.15u"   # 2.17 fF, the kit's smallest usable MIM
 BRIDGE_UNITS = 12          # plus one half unit: Cb = 12.5 units
 BITS = 6
-# Wire-load estimates until the trim group is drawn (as ip/gen_cdac_half.py's bottom-plate lines)
+# Wire-load estimates of the schematic (as ip/gen_cdac_half.py's bottom-plate lines); the drawn array's
+# extraction gives the middle node about 52 fF to nets other than the bridge and bits, and the bit nets
+# 97 fF (bit 5) to 12 fF (bit 0) to nets other than the middle node (cdac_ratio at tt_1p20V_27C)
 BOT_FF_FIXED = 2.0
 BOT_FF_PER_UNIT = 0.30
 MID_FF = 2.0 + 0.30 * (BRIDGE_UNITS + 0.5)   # the bridge MIMs' bottom plates and the M route
@@ -45,7 +51,8 @@ def main() -> None:
         "* its units: LSB = Cu*r = about Cu/6 = 0.72 fF; with a 1.0 V move (GND to VREF) on 2.7 pF plates,",
         "* about 0.27 mV. Top-plate load of one array: Cb*Ca/(Cb+Ca), about 45 fF.",
         "* The middle nodes touch no junction: 1 TOhm to VSS gives them a DC path in simulation only.",
-        "* Wire loads (cparasitic to VSS) are ESTIMATES until the group is drawn: bottom nets",
+        "* Schematic for the benches on the schematic halves; the drawn array (cdac_array) carries the same",
+        "* arrays, extracted. Wire loads (cparasitic to VSS) are ESTIMATES: bottom nets",
         f"* {BOT_FF_FIXED} fF + {BOT_FF_PER_UNIT} fF a unit; middle node {MID_FF:.2f} fF (bridge bottom plates, route).",
         ".subckt trim_caps " + " ".join(ports),
     ]

@@ -16,9 +16,15 @@ XSP VINP TRK BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BPD VDD VSS sampler
 XSN VINN TRK BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BND VDD VSS sampler
 XTP TOPP VCM VREF TOPSW OFFP VDD VSS top_switch
 XTN TOPN VCM VREF TOPSW OFFN VDD VSS top_switch
-* ---- CDAC array, both halves as drawn (its extraction is simulated once the layout is built)
+* ---- CDAC array, both halves as drawn (its extraction is simulated once the layout is built), with
+* the comparator's offset trim drawn in it: half P (TOPP, the comparator's INN) carries the TD array
+* (bits TD5..TD0, middle node MD), half N (TOPN, INP) the TU array (TU5..TU0, MU)
 XCA TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BPD KP9A KP9B KP9C KP8A KP8B KP8C KP7A KP7B KP7C KP6A KP6B KP6C KP5A KP5B KP5C
-+ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BND KN9A KN9B KN9C KN8A KN8B KN8C KN7A KN7B KN7C KN6A KN6B KN6C KN5A KN5B KN5C VSS cdac_array
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BND KN9A KN9B KN9C KN8A KN8B KN8C KN7A KN7B KN7C KN6A KN6B KN6C KN5A KN5B KN5C
++ TD5 TD4 TD3 TD2 TD1 TD0 MD TU5 TU4 TU3 TU2 TU1 TU0 MU VSS cdac_array
+* the trim bridges' middle nodes touch no junction: 1 TOhm to VSS gives them a DC path (simulation only)
+RMD MD VSS 1T
+RMU MU VSS 1T
 * ---- three-level drivers, sized with their capacitor (s = units); p side takes UPj/DNj, n side the complement
 XDP9 BP9 UP9 DN9 MID9 VREF VCM VDD VSS cdac_driver s=254
 XDN9 BN9 DN9 UP9 MID9 VREF VCM VDD VSS cdac_driver s=254
@@ -46,11 +52,10 @@ XK8 KP8A KP8B KP8C KN8A KN8B KN8C VINP VINN UP8 DN8 MID8 TRK CAL8_0 CAL8_1 CAL8_
 XK7 KP7A KP7B KP7C KN7A KN7B KN7C VINP VINN UP7 DN7 MID7 TRK CAL7_0 CAL7_1 CAL7_2 VREF VCM VDD VSS cdac_bank
 XK6 KP6A KP6B KP6C KN6A KN6B KN6C VINP VINN UP6 DN6 MID6 TRK CAL6_0 CAL6_1 CAL6_2 VREF VCM VDD VSS cdac_bank
 XK5 KP5A KP5B KP5C KN5A KN5B KN5C VINP VINN UP5 DN5 MID5 TRK CAL5_0 CAL5_1 CAL5_2 VREF VCM VDD VSS cdac_bank
-* ---- comparator with its 7-bit offset trim: trim capacitors on the top plates (TU on INP = TOPN,
+* ---- comparator with its 7-bit offset trim: the trim capacitors in the array (TU on INP = TOPN,
 * TD on INN = TOPP), moved by the comparator's trim drivers only while TMV is high
 XCMP TOPN TOPP CLKC TMV TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VALID
 + TU5 TU4 TU3 TU2 TU1 TU0 TD5 TD4 TD3 TD2 TD1 TD0 VREF VDD VSS comparator
-XTC TOPN TOPP TU5 TU4 TU3 TU2 TU1 TU0 TD5 TD4 TD3 TD2 TD1 TD0 VSS trim_caps
 * ---- asynchronous SAR loop
 XLOOP CLK RST_N CAL_DONE VALID OUTP ACK TK9 TK8 TK7 TK6 TK5 OK9 OK8 OK7 OK6 OK5 SIDE
 + OFFP OFFN TRK TOPSW CLKC TMV

@@ -27,10 +27,23 @@ fills the odd columns of odd rows and spread cells of even rows, B8 the rest of 
 B7, B6, B5 share the rest of the odd rows. Even rows so carry B9, B8 and small nets, odd rows B9, B7,
 B6, B5: at most seven lines a row, two slots (0.62 um) apart on each layer.
 
-Hook: every group of capacitors comes from groups() in ip/gen_cdac_array.py (the schematic's
-generator), which reads ip/gen_cdac_half.py and, when it exists, ip/trim_caps.txt. A new group there
-is placed as a small net, gets its line, trunk and port here and its devices there; the grid grows by
-two columns when the units no longer fit.
+Trim rows (the comparator's offset trim, ip/gen_trim_caps.py, one bridged array a half), above the
+grid inside the ring, bottom up:
+    S0      dummies on VSS (the former top ring row: the grid keeps its edge as before)
+    BR      the bridge (12 units and a half, top plate on TOP, bottom plates on the middle node TM)
+            at the spine end, under a TopMetal1 strap joined to the spine; dummies on the channel side
+    S1      dummies on VSS
+    BT0..2  the bits T5..T0 (63 units, a 3 x 21 common-centroid block, bit 0 at its centre): bottom
+            plates on the bit nets, top plates on TM in a TopMetal1 strap a row, the three straps joined
+            at the channel end over a tap cell (a Metal5 pad without MIM: TopVia1 down to TM's line);
+            dummies on VSS at both ends
+No bit plate lies beside a TOP strap: its rows see only TM straps, VSS straps and the ring, so a bit
+net's coupling to the top plate outside the bridge is what the extraction finds through the shield.
+The trim nets' lines run under the trim rows only, to trunks of their own at the inner end of the
+channel, above the grid nets' trunks.
+
+Every group of the grid comes from groups() in ip/gen_cdac_array.py (the schematic's generator, which
+reads ip/gen_cdac_half.py), the trim's from trim_groups() there (which reads ip/gen_trim_caps.py).
 """
 import os
 import sys
@@ -164,10 +177,82 @@ def plan(rows=None, cols=None, groups=None):
     return grid
 
 
+TRIM_ROWS = ["S0", "BR", "S1", "BT0", "BT1", "BT2"]   # above the grid, bottom up
+BIT_COLS = 21          # the bit block: 3 rows x 21 columns = 63 units
+
+
+def net_of(name):
+    """Bottom net of a cell's name: the tap is the middle node's, dummies, fillers and gaps have none."""
+    return {"TAP": "TM", "FILL": None, "DUMMY": None, None: None}.get(name, name)
+
+
+def trim_plan(cols, tgroups=None):
+    """Cells of the trim rows: ({(r, c): name}, {(r, c) drawn at the half size}); r counts from the
+    first trim row (0 = S0); names T5..T0 (bits), TM (bridge), TAP, DUMMY, or None (no cell)."""
+    tgroups = sch.trim_groups() if tgroups is None else tgroups
+    bits = [g for g in tgroups if g.top != "TOP"]
+    bridge = next(g for g in tgroups if g.top == "TOP")
+    assert sum(g.count for g in bits) == 3 * BIT_COLS and bridge.count <= cols - 1, "trim block shape"
+    cells, halves = {}, set()
+    for c in range(cols):
+        cells[(0, c)] = cells[(2, c)] = "DUMMY"
+    cb0 = cols - bridge.count                       # the bridge at the spine end
+    for c in range(cols):
+        cells[(1, c)] = "TM" if c >= cb0 else "DUMMY"
+    halves |= {(1, cb0 + bridge.count // 2 + k) for k in range(bridge.half)}
+    c0 = (cols - BIT_COLS) // 2
+    assert c0 >= 1, "no room for the tap"
+    for r in (3, 4, 5):
+        for c in range(cols):
+            cells[(r, c)] = "DUMMY"
+        cells[(r, c0 - 1)] = "TAP" if r == 4 else None
+    # bits: point-symmetric pairs about the block's centre (bit 0 there). The middle row's cells lie
+    # between two TM straps and carry more capacitance to TM than the outer rows' (one TM strap, one VSS),
+    # so each bit takes about a third of its units in the middle row (weights stay binary); in each row
+    # the smaller bits nearest the centre and the two largest interleaved over the rest
+    cr, cc = 1, BIT_COLS // 2
+    mir = lambda tc: (2 - tc[0], BIT_COLS - 1 - tc[1])
+    near = lambda tc: (abs(tc[1] - cc), tc)
+    one = [g for g in bits if g.count == 1]
+    assert len(one) == 1, "one single-unit bit at the centre"
+    order = sorted((g for g in bits if g.count > 1), key=lambda g: g.count)
+    mid_pairs = (BIT_COLS - 1) // 2
+    want = {g.name: g.count / 3 for g in order}
+    mid = {g.name: 0 for g in order}
+    for _ in range(mid_pairs):                   # the middle row's pairs, largest shortfall first
+        g = max(order, key=lambda g: (want[g.name] - 2 * mid[g.name], g.count))
+        mid[g.name] += 1
+    place = {(cr, cc): one[0].name}
+    for t, counts in ((1, {g.name: mid[g.name] for g in order}),
+                      (0, {g.name: g.count // 2 - mid[g.name] for g in order})):
+        reps = sorted((tc for tc in ((t, c) for c in range(BIT_COLS)) if tc < mir(tc) and tc != (cr, cc)),
+                      key=near)
+        names = [g.name for g in order[:-2] for _ in range(counts[g.name])]
+        g4, g5 = order[-2].name, order[-1].name
+        rest = reps[len(names):]
+        n4 = counts[g4]
+        pick = {rest[int((i + 0.5) * len(rest) / n4)] for i in range(n4)} if n4 else set()
+        names += [g4 if tc in pick else g5 for tc in rest]
+        assert len(names) == len(reps), "trim row count"
+        for tc, name in zip(reps, names):
+            place[tc] = place[mir(tc)] = name
+    for (t, c), name in place.items():
+        cells[(3 + t, c0 + c)] = name
+    for g in bits:
+        assert sum(1 for v in place.values() if v == g.name) == g.count, g.name
+    return cells, halves
+
+
+def dummy_count(cols, rows=ROWS):
+    """Dummy units of one half (both plates on VSS): the ring and the trim rows' dummies."""
+    cells, _ = trim_plan(cols)
+    return 2 * (cols + 2) + 2 * (rows + len(TRIM_ROWS)) + sum(1 for v in cells.values() if v == "DUMMY")
+
+
 def row_tracks(grid, r):
     """{net: (layer, slot)} of row r's bottom lines: the big nets on Metal3 at the even slots, the small
     ones on Metal2 at the odd slots, so that lines on one layer stay two slots (0.62 um) apart."""
-    nets = {n for (rr, _), n in grid.items() if rr == r} - {"FILL"}
+    nets = {net_of(n) for (rr, _), n in grid.items() if rr == r} - {None}
     big = [n for n in BIG if n in nets]
     small = sorted(nets - set(big), key=lambda n: (-sum(1 for v in grid.values() if v == n), n))
     m3 = [0, TRACKS - 1] + list(range(2, TRACKS - 1, 2))
@@ -204,6 +289,7 @@ def draw(path=GDS, groups=None):
     rows, cols = grid_shape(groups)
     grid = plan(rows, cols, groups)
     size = {g.name: g.side for g in groups}
+    HALF_W = sch.HALF_UM
     ly = pya.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(sch.CELL)
@@ -245,20 +331,33 @@ def draw(path=GDS, groups=None):
         box("Metal5", x - ENC, y - EXT, x + UNIT + ENC, y + UNIT + ENC)       # plate, with the Via4 room
         box("Via4", x + 0.73, y - 1.01, x + 0.92, y - 0.82)   # Magic grows it 5 nm
 
-    W_CH = TRUNK * (len(groups) + 1)          # channel of one half
+    tgroups = sch.trim_groups()
+    tcells, thalves = trim_plan(cols, tgroups)
+    nt = len(TRIM_ROWS)
+    allrows = rows + nt                       # rows inside the ring
+    cells = dict(grid)
+    cells.update({(rows + r, c): v for (r, c), v in tcells.items()})
+    size.update({g.name: g.side for g in tgroups})
+    halfcells = {(rows + r, c) for r, c in thalves}
+    nets = [g.name for g in groups] + [g.name for g in tgroups]
+    W_CH = TRUNK * (len(nets) + 1)            # channel of one half
     x_mim0 = W_CH + 1.0 + ENC + UNIT + GAP_L   # MIM left of grid column 0, half P (x grows inward)
     y_mim0 = 2.0 + EXT + PY                    # MIM bottom of grid row 0 (ring row below)
     xR = x_mim0 + (cols - 1) * PX + UNIT       # MIM right of the last column
     x_spine = xR + TM1W
     x_ringR = xR + GAP_R                       # MIM left of the ring column on the spine side
     half_w = x_ringR + UNIT + ENC + 0.6        # the mirror line between the halves
-    y_top = y_mim0 + rows * PY + UNIT + ENC + 2.0
+    y_top = y_mim0 + allrows * PY + UNIT + ENC + 2.0
     width = 2 * half_w
     ymim = lambda r: y_mim0 + r * PY
     xmim = lambda c: x_mim0 + c * PX
     x_ringL = x_mim0 - GAP_L - UNIT
     s = (UNIT - TM1W) / 2
     labels = []
+    r_br, r_bt = rows + TRIM_ROWS.index("BR"), [rows + TRIM_ROWS.index(f"BT{k}") for k in range(3)]
+    cb0 = min(c for (r, c), v in cells.items() if r == r_br and v == "TM")
+    c_tap = min(c for (r, c), v in cells.items() if r == r_bt[1] and v == "TAP")
+    c_bit1 = max(c for (r, c), v in cells.items() if r in r_bt and v not in ("DUMMY", None))
 
     for side in ("P", "N"):
         mx = (lambda x: x) if side == "P" else (lambda x: width - x)
@@ -275,45 +374,69 @@ def draw(path=GDS, groups=None):
         # ring of dummies, shorted to VSS: a U-shaped TopMetal1 strap open at the spine, two TopVia1
         for x in [x_ringL] + [xmim(c) for c in range(cols)] + [x_ringR]:
             ux(x, ymim(-1), UNIT)
-            ux(x, ymim(rows), UNIT)
-        for r in range(rows):
+            ux(x, ymim(allrows), UNIT)
+        for r in range(allrows):
             ux(x_ringL, ymim(r), UNIT)
             ux(x_ringR, ymim(r), UNIT)
         bx("TopMetal1", x_ringL + s, ymim(-1) + s, x_ringR + UNIT - s, ymim(-1) + UNIT - s)
-        bx("TopMetal1", x_ringL + s, ymim(-1) - 2.42, x_ringL + UNIT - s, ymim(rows) + UNIT - s)
-        bx("TopMetal1", x_ringR + s, ymim(-1) - 2.42, x_ringR + UNIT - s, ymim(rows) + UNIT - s)
-        bx("TopMetal1", x_ringL + s, ymim(rows) + s, xR - s, ymim(rows) + UNIT - s)
+        bx("TopMetal1", x_ringL + s, ymim(-1) - 2.42, x_ringL + UNIT - s, ymim(allrows) + UNIT - s)
+        bx("TopMetal1", x_ringR + s, ymim(-1) - 2.42, x_ringR + UNIT - s, ymim(allrows) + UNIT - s)
+        bx("TopMetal1", x_ringL + s, ymim(allrows) + s, xR - s, ymim(allrows) + UNIT - s)
         for x in (x_ringL, x_ringR):          # TopVia1 onto the ring's plate, 1.17 from any Vmim
             bx("Metal5", x - ENC, ymim(-1) - 2.10, x + UNIT + ENC, ymim(-1) - EXT)
             bx("TopVia1", x + 0.615, ymim(-1) - 2.00, x + 1.035, ymim(-1) - 1.58)
-        # top plate: one strap a row, from over column 0's plate edge to the spine
+        # top plate: one strap a grid row, from over column 0's plate edge to the spine; the spine up to
+        # the bridge row, whose strap starts at the bridge
         for r in range(rows):
             bx("TopMetal1", x_mim0 - ENC - SP / 2, ymim(r) + s, x_spine + TM1W, ymim(r) + UNIT - s)
-        bx("TopMetal1", x_spine, ymim(0) + s, x_spine + TM1W, y_top)
-        labels.append(("TopMetal1", mx(x_spine + TM1W / 2), y_top - 0.82, sch.port("TOP", side)))
-        # grid: unit, its Via4 island in M4 down to its net's line (M3, or M2 through an M3 pad);
-        # the lines run to the channel, where M1 trunks take them to the ports at the bottom edge
-        x_trunk = {g.name: 0.6 + TRUNK * i for i, g in enumerate(groups)}
-        top_of = {}
-        for r in range(rows):
-            tr = row_tracks(grid, r)
+        bx("TopMetal1", xmim(cb0) + s, ymim(r_br) + s, x_spine + TM1W, ymim(r_br) + UNIT - s)
+        bx("TopMetal1", x_spine, ymim(0) + s, x_spine + TM1W, ymim(r_br) + UNIT - s)
+        labels.append(("TopMetal1", mx(x_spine + TM1W / 2), ymim(r_br) + UNIT / 2, sch.port("TOP", side)))
+        # trim rows' other straps: VSS over the dummies (joined to a ring column), TM over the bits
+        for k in (0, 2):
+            r = rows + TRIM_ROWS.index(f"S{k // 2}")
+            bx("TopMetal1", x_ringL + s, ymim(r) + s, xR - s, ymim(r) + UNIT - s)
+        bx("TopMetal1", x_ringL + s, ymim(r_br) + s, xmim(cb0 - 1) + UNIT - s, ymim(r_br) + UNIT - s)
+        for r in r_bt:
+            if c_tap >= 1:
+                bx("TopMetal1", x_ringL + s, ymim(r) + s, xmim(c_tap - 1) + UNIT - s, ymim(r) + UNIT - s)
+            bx("TopMetal1", xmim(c_tap) + s, ymim(r) + s, xmim(c_bit1) + UNIT - s, ymim(r) + UNIT - s)
+            bx("TopMetal1", xmim(c_bit1 + 1) + s, ymim(r) + s, x_ringR + UNIT - s, ymim(r) + UNIT - s)
+        bx("TopMetal1", xmim(c_tap) + s, ymim(r_bt[0]) + s, xmim(c_tap) + UNIT - s, ymim(r_bt[-1]) + UNIT - s)
+        # cells: unit, its Via4 island in M4 down to its net's line (M3, or M2 through an M3 pad);
+        # the lines run to the channel, where M1 trunks take them to the ports
+        x_trunk = {n: 0.6 + TRUNK * i for i, n in enumerate(nets)}
+        top_of, bot_of = {}, {}
+        for r in range(allrows):
+            tr = row_tracks(cells, r)
             yt = {n: ymim(r) + TRACK0 + TPITCH * k for n, (_, k) in tr.items()}
             last = {}
             for c in range(cols):
-                name = grid[(r, c)]
+                name = cells[(r, c)]
                 x = xmim(c)
-                ux(x, ymim(r), size.get(name, UNIT))
-                if name == "FILL":                # VSS plate: its Via4 lands on the shield
+                if name is None:
                     continue
-                y = yt[name]
-                windows.insert(rg(x - ENC + 0.1, ymim(r) - EXT,            # under the plate, 0.1 in
-                                  x + UNIT + ENC - 0.1, ymim(r) + UNIT + ENC - 0.1))
-                islands.insert(rg(x + 0.725, ymim(r) - 1.06, x + 0.925, max(y + 0.145, ymim(r) - 0.30)))
+                if name == "TAP":                 # Metal5 pad without MIM, TopVia1 from the TM strap
+                    bx("Metal5", x - ENC, ymim(r) - EXT, x + UNIT + ENC, ymim(r) + UNIT + ENC)
+                    bx("Via4", x + 0.73, ymim(r) - 1.01, x + 0.92, ymim(r) - 0.82)
+                    bx("TopVia1", x + 0.615, ymim(r) + 0.615, x + 1.035, ymim(r) + 1.035)
+                else:
+                    ux(x, ymim(r), HALF_W if (r, c) in halfcells else size.get(name, UNIT))
+                net = net_of(name)
+                if net is None:                   # VSS plate: its Via4 lands on the shield
+                    continue
+                y = yt[net]
+                island = (x + 0.725, ymim(r) - 1.06, x + 0.925, max(y + 0.145, ymim(r) - 0.30))
+                if name == "TAP":                 # only round the island: the row's lines stay shielded
+                    windows.insert(rg(island[0] - 0.3, island[1] - 0.3, island[2] + 0.3, island[3] + 0.3))
+                else:                             # under the plate, 0.1 in
+                    windows.insert(rg(x - ENC + 0.1, ymim(r) - EXT, x + UNIT + ENC - 0.1, ymim(r) + UNIT + ENC - 0.1))
+                islands.insert(rg(*island))
                 bx("Via3", x + 0.73, y - 0.095, x + 0.92, y + 0.095)
-                if tr[name][0] == "Metal2":       # M3 pad 0.2 x 0.77 (Mn.d), Via2 beside the Via3
+                if tr[net][0] == "Metal2":        # M3 pad 0.2 x 0.77 (Mn.d), Via2 beside the Via3
                     bx("Metal3", x + 0.68, y - 0.10, x + 1.45, y + 0.10)
                     bx("Via2", x + 1.205, y - 0.095, x + 1.395, y + 0.095)
-                last[name] = x + (1.45 if tr[name][0] == "Metal2" else 0.975)
+                last[net] = x + (1.45 if tr[net][0] == "Metal2" else 0.975)
             for n, (layer, _) in tr.items():
                 xt, y = x_trunk[n], yt[n]
                 bx("Via1", xt + 0.035, y - 0.095, xt + 0.225, y + 0.095)
@@ -324,9 +447,12 @@ def draw(path=GDS, groups=None):
                 else:
                     bx("Metal2", xt - 0.05, y - 0.10, last[n], y + 0.10)
                 top_of[n] = max(top_of.get(n, 0.0), y + 0.145)
-        for n, xt in x_trunk.items():
-            bx("Metal1", xt, 0.0, xt + 0.26, top_of[n])
-            labels.append(("Metal1", mx(xt + 0.13), 0.30, sch.port(n, side)))
+                bot_of[n] = min(bot_of.get(n, y_top), y - 0.145)
+        trim_nets = {g.name for g in tgroups}
+        for n, xt in x_trunk.items():             # grid nets from the bottom edge, trim nets at their rows
+            y0 = min(bot_of[n], top_of[n] - 1.2) if n in trim_nets else 0.0   # at least 1.2 um (M1.d, pin)
+            bx("Metal1", xt, y0, xt + 0.26, top_of[n])
+            labels.append(("Metal1", mx(xt + 0.13), y0 + 0.30, sch.port(n, side)))
         shield.insert(rg(0.0, 0.0, half_w, y_top))   # M4 over the whole half
         windows.insert(rg(W_CH / 2 - 0.5, 1.0, W_CH / 2 + 0.5, y_top - 1.0))   # Slt.c: no 30 um of M4
     # M4: the VSS shield with windows round the islands under the grid's plates

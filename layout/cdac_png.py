@@ -30,5 +30,5 @@ while not it.at_end():
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(str(PNG), 1400, 560, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(str(PNG), 1400, 680, 0, 0, 0, pya.DBox(), False)
 print(f"cdac_png: wrote {PNG} ({PNG.stat().st_size // 1024} kB)")

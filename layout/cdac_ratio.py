@@ -17,10 +17,18 @@
    2 + 79p units). p is read back from each capacitor's needed code:
        p_k = (need_k / C_unit - 2) * C_unit / m_k, m = 4, 9, 19, 39, 79 for MSB-4 .. MSB
    with C_unit the mean of the single-unit nets (B1, BD, the banks' B) of that half.
+4. The offset trim of each half (the bridged array of ip/gen_trim_caps.py): the bridge Cb (middle node
+   to its top plate), each bit's capacitance C_k to the middle node, the middle node's total Cm, and
+   each bit net's direct coupling d_k to the top plate outside the bridge (the middle node held at
+   0 V). A bit's weight at the top plate is w_k = Cb C_k / Cm + d_k; the figures compare the weights
+   with a binary code of the same mean step (trim_carry_err_steps, the largest error of any code
+   M = 1..63 in steps) and the direct coupling with its budget of 0.1 fF a net (trim_direct_max_af).
 Prints the corner, every capacitance, every code and coupling, and the figures
     code_min, code_max        over the ten codes (both halves; row: within 1..6 = 001..110)
     dr8_p_max_af              largest |p_k| (row: at most 40 aF)
     coupling_unit_af          mean extracted coupling of one unit (printed)
+    trim_direct_max_af        largest |d_k| over both halves' bits
+    trim_carry_err_steps      largest error of a trim code against the binary code of the mean step
     ratio_ok                  1 when every group was found and every simulation ran
 Exits non-zero when the netlist, a group or a simulation is missing.
 """
@@ -51,7 +59,9 @@ def simulate(header, netlist, ports, bottoms, run):
     loop = "\n".join(
         f"alter V{p} acmag = 1\nac lin 1 {F_AC:g} {F_AC:g}\n"
         f"let ct = imag(vtopp#branch) / (2*pi*{F_AC:g})\nlet cn = imag(vtopn#branch) / (2*pi*{F_AC:g})\n"
-        f"echo CAP {p} $&ct $&cn\nalter V{p} acmag = 0\ndestroy all" for p in bottoms)
+        f"let cmp = imag(vtpm#branch) / (2*pi*{F_AC:g})\nlet cmn = imag(vtnm#branch) / (2*pi*{F_AC:g})\n"
+        f"let cs = imag(v{p}#branch) / (2*pi*{F_AC:g})\n"
+        f"echo CAP {p} $&ct $&cn $&cmp $&cmn $&cs\nalter V{p} acmag = 0\ndestroy all" for p in bottoms)
     deck = f"""* cdac_ratio: capacitance of each bottom net to the top plates of cdac_array
 .include {header}
 .include {netlist}
@@ -73,9 +83,9 @@ echo CAPS_DONE
     if out.returncode != 0 or "CAPS_DONE" not in out.stdout:
         fail(f"ngspice failed (exit {out.returncode}), see {run / 'cdac_ratio.log'}")
     caps = {}
-    for m in re.finditer(r"^CAP (\S+) (\S+) (\S+)", out.stdout, re.M):
-        caps[m.group(1).upper()] = (abs(float(m.group(2))), abs(float(m.group(3))))
-    return caps
+    for m in re.finditer(r"^CAP (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", out.stdout, re.M):
+        caps[m.group(1).upper()] = tuple(abs(float(m.group(i))) for i in range(2, 7))
+    return caps   # net -> (to TOPP, to TOPN, to TPM, to TNM, its own total)
 
 
 def main():
@@ -99,6 +109,8 @@ def main():
             if n != g.count:
                 fail(f"group {sch.port(g.name, side)}: {n} cap_cmim to {sch.port('TOP', side)}, {g.count} expected")
     bottoms = [p for p in ports if p not in ("TOPP", "TOPN", "VSS")]
+    if not {"TPM", "TNM"} <= set(bottoms):
+        fail("the netlist's cdac_array has no trim middle nodes TPM, TNM")
     caps = simulate(header, netlist, ports, bottoms, run)
     if set(caps) != {b.upper() for b in bottoms}:
         fail("a simulation of a bottom net did not print")
@@ -132,6 +144,30 @@ def main():
             print(f"code_{side}{j} = {code:.3f}   need_{side}{j}_units = {need / c_unit:.4f}   "
                   f"dr8_p_{side}{j}_af = {abs(p) * 1e18:.1f}")
             below += C[k] + need                  # the bank at its needed value
+    direct, carry = [], []
+    for side in "PN":
+        it = 0 if side == "P" else 1
+        m = sch.port("TM", side)
+        bits = [g for g in sch.trim_groups() if g.top == "TM"]
+        for g in bits:
+            n = mims.get((m, sch.port(g.name, side)), 0)
+            if n != g.count:
+                fail(f"trim bit {sch.port(g.name, side)}: {n} cap_cmim to {m}, {g.count} expected")
+        cb, cm = caps[m.upper()][it], caps[m.upper()][4]
+        ck = {int(g.name[1]): caps[sch.port(g.name, side).upper()][2 + it] for g in bits}
+        dk = {k: caps[sch.port(f"T{k}", side).upper()][it] for k in ck}
+        w = {k: cb * ck[k] / cm + dk[k] for k in ck}
+        mean = sum(w.values()) / (2 ** len(w) - 1)
+        err = max(abs(sum(w[k] for k in w if (code >> k) & 1) / mean - code) for code in range(1, 2 ** len(w)))
+        direct += list(dk.values())
+        carry.append(err)
+        print(f"trim_{side}: Cb_ff = {cb * 1e15:.3f}   Cm_ff = {cm * 1e15:.3f}   ratio = {cb / cm:.4f}   "
+              f"step_ff = {mean * 1e15:.4f}   carry_err_steps = {err:.3f}")
+        for k in sorted(ck, reverse=True):
+            print(f"trim_{side}{k}: C_ff = {ck[k] * 1e15:.3f} ({ck[k] / ck[0]:.3f} x bit 0)   "
+                  f"direct_af = {dk[k] * 1e18:.1f}   weight_steps = {w[k] / mean:.3f}")
+    print(f"trim_direct_max_af = {max(direct) * 1e18:.1f}")
+    print(f"trim_carry_err_steps = {max(carry):.3f}")
     print(f"code_min = {min(codes):.3f}")
     print(f"code_max = {max(codes):.3f}")
     print(f"dr8_p_max_af = {max(abs(p) for p in ps) * 1e18:.1f}")

@@ -2,8 +2,8 @@
 # test_layout_array.py: the CDAC array's placement, schematic and drawing agree
 # ------------------------------------------------------------------------------------------------
 """layout/cdac_array.py and ip/gen_cdac_array.py: common centroid, track budget, the committed
-schematic is the generator's, the drawing is clean in layout/check_rules.py, and a trim group
-added through the hook is placed and drawn."""
+schematic is the generator's, the drawing is clean in layout/check_rules.py, and the offset trim's
+rows hold its bridge and bits as planned."""
 import sys
 from collections import Counter
 from pathlib import Path
@@ -50,14 +50,35 @@ def test_drawn_array_meets_measured_rules(tmp_path):
     assert sum(counts.values()) == 0, counts
     mims = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(36, 0)))
     units = sum(g.count for g in sch.groups())
-    ring = 2 * (lay.COLS + 2) + 2 * lay.ROWS
-    assert mims.count() == 2 * (lay.ROWS * lay.COLS + ring) and units <= lay.ROWS * lay.COLS
+    trim = sum(g.count for g in sch.trim_groups())
+    assert mims.count() == 2 * (lay.ROWS * lay.COLS + trim + lay.dummy_count(lay.COLS))
+    assert units <= lay.ROWS * lay.COLS
 
 
-def test_trim_hook_places_a_new_group(tmp_path):
-    groups = sch.groups() + [sch.Group("T0", 1, sch.HALF_UM), sch.Group("T1", 2, sch.UNIT_UM)]
-    rows, cols = lay.grid_shape(groups)
-    grid = lay.plan(groups=groups)
-    assert cols == lay.COLS + 2 and Counter(grid.values())["T1"] == 2 and Counter(grid.values())["T0"] == 1
-    assert sch.port("T0", "N") == "TN0"
-    lay.draw(str(tmp_path / "trim.gds"), groups=groups)
+def test_trim_rows_hold_bridge_and_bits():
+    cells, halves = lay.trim_plan(lay.COLS)
+    count = Counter(cells.values())
+    for g in sch.trim_groups():
+        assert count[g.name] == g.count, g.name
+    assert count["TAP"] == 1 and len(halves) == 1
+    rows = {name: lay.TRIM_ROWS.index(name) for name in lay.TRIM_ROWS}
+    bit_rows = [rows[f"BT{k}"] for k in range(3)]
+    bits = {g.name: g.count for g in sch.trim_groups() if g.top == "TM"}
+    # bits only in the bit rows, point-symmetric about the block's centre, about a third in the middle row
+    for (r, c), v in cells.items():
+        if v in bits:
+            assert r in bit_rows
+            if bits[v] > 1:
+                assert cells[(bit_rows[0] + bit_rows[2] - r, 2 * (lay.COLS // 2) - c)] == v
+    for name, n in bits.items():
+        middle = sum(1 for (r, _), v in cells.items() if v == name and r == bit_rows[1])
+        assert abs(middle - n / 3) <= 1, (name, middle)
+    # the bridge alone in its row; dummy rows between it, the grid and the bits
+    assert {v for (r, _), v in cells.items() if r == rows["BR"]} == {"TM", "DUMMY"}
+    assert {v for (r, _), v in cells.items() if r in (rows["S0"], rows["S1"])} == {"DUMMY"}
+    for r in range(len(lay.TRIM_ROWS)):
+        tracks = lay.row_tracks(cells, r)
+        slots = [k for _, k in tracks.values()]
+        assert len(slots) == len(set(slots)) and (not slots or max(slots) < lay.TRACKS)
+    assert sch.port("TM", "N") == "TNM" and sch.port("T0", "P") == "TP0"
+    assert sch.ports()[-15:] == [sch.port(g.name, s) for s in "PN" for g in sch.trim_groups()] + ["VSS"]
