@@ -26,8 +26,10 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        trim search sets CAL_ERR
      - comp_trim (step, range, monotonic); cal_mismatch prints trim, a, b and code of every bank and has
        an 8 mV sample
-     - comp_trim met at three corners: largest step 0.286 mV, range -17.4..+17.4 mV (local runs of
-       the final comparator); cal_mismatch's 8 mV sample (sample 3): within 1 step at tt, stopped at
+     - comp_trim met at three corners on the drawn array's extraction with its trim: largest step
+       0.280 / 0.285 / 0.277 mV, range at least 16.17 / 16.42 / 15.89 mV, linearity 0.127 / 0.141 /
+       0.148 steps (tt / ss / ff, development runs; 0.286 mV and -17.4..+17.4 mV on the schematic
+       before); cal_mismatch's 8 mV sample (sample 3): within 1 step at tt, stopped at
        1.77 us at ss after CAL_DONE, stopped at ff (CI runs of df40636 and 2f71dca, 0.1 ns); with
        0.07 ns trim 47, the model's, within 1 step at tt (development run); pending ``dr1_offset_8mv``
    * - DR2

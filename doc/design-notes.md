@@ -640,6 +640,58 @@ Magic's, capacitance only, corner-free; the needed codes come from the cdac_rati
   to 763 fF, and plates 1.0 um apart as well to 742 fF (runs: `signoff extract` of those variants). The drivers' settling (drv_settle, DR6) and the
   banks' were sized on the estimates and must be rerun on the extracted loads.
 
+### The offset trim drawn in the array
+Runs: `signoff run signoff/cdac_array.toml` (checks named), the cdac_ratio bench's figures at the corner
+named, and `signoff sim signoff/leotrim.toml BENCH --corner NAME` (development runs) on the drawn trim.
+
+- **A bridged array's bits cannot sit under the top plate's straps.** The trim's bits hang on the
+  bridge's middle node, not on the top plate, so their MIMs' top plates are the middle node TM, and a
+  bit's plate beside a TOP strap couples to the top plate outside the bridge (about 38 aF a cell from
+  the grid's edge rows), six times more sensitive there than on TM. As drawn (layout/cdac_array.py,
+  trim rows): above each half's grid a dummy row (the former top ring row, so the grid's edge is as
+  before), the bridge (12 units and a half, TOP strap joined to the spine, bottom plates on TM), a
+  second dummy row, and three bit rows (a 3 x 21 block, bit 0 at its centre, point-symmetric pairs)
+  under TM straps joined at the channel end over a tap cell (a Metal5 pad without MIM, TopVia1 down to
+  TM's line); dummies on VSS at the rows' ends; the trim nets' lines run under the trim rows only, to
+  trunks of their own above the grid's trunks. The middle nodes are ports (TPM, TNM), so the level
+  above gives them the 1 TOhm DC path that ip/trim_caps.sp held.
+- **One-line nets' trunks too short (M1.d, Pin.e).** What failed: KLayout's deck, four of each (T1 and
+  T0 of both halves, each in one row only: a trunk of 0.29 um, its pin outside it); LVS lost their
+  bit plates. Fix: a trim net's trunk is at least 1.2 um long. Run: --only drc,lvs.
+- **Small bits heavier than binary (carry_err_steps 0.247).** What failed: cdac_ratio at tt_1p20V_27C:
+  bit 0 weighed 1.036 and bit 1 2.070 mean steps, bit 5 31.82, so the 31 -> 32 carry was a 0.64 step.
+  Cause: the middle bit row's cells lie between two TM straps and carry about 0.19 fF more to TM than
+  the outer rows' (one TM, one VSS strap), and bits 0 and 1 sat wholly in the middle row; the tap's
+  window under its whole pad also let every line of its row couple to TM (0.238 with a window round
+  the island only). Fix: each bit takes about a third of its units in the middle row (5 of bit 5's 16
+  pairs there, 3 of bit 4's, 1 of bits 3 and 2, bit 1 in the outer rows): 0.164 steps at tt, 0.151 ss,
+  0.179 ff. Runs: --only drc,lvs,pex,spec before and after.
+- **The drawn trim's figures (cdac_ratio, half P; half N the same).** Bridge Cb 58.05 fF at tt (12.5
+  units, 54.4 fF, and its strap's coupling), middle node total Cm 405.9 fF, of which 52 fF to nets
+  other than the bridge and bits (the schematic's estimate 5.75 fF), so the bridge ratio is 0.143 (0.1656
+  in the schematic) and the step 0.672 fF at the plate; bits 149.8, 75.6, 37.4, 19.05, 9.37, 4.83 fF to TM;
+  each bit net's coupling to its top plate outside the bridge at most 3.8 aF (budget 0.1 fF; row
+  trim_direct_coupling at every corner); bit nets 97 fF (bit 5) to 12 fF (bit 0) to nets other than TM
+  (estimates 11.6 to 2.3 fF). The main array is unchanged: codes 3.949 to 4.107, DR8 coupling 9.6 aF
+  at tt, as before the trim was drawn. SIGNOFF PASS with DRC, LVS, extraction, the ratio rows and the
+  fault; layout/magic_drc.tcl: drc(fast) 0 errors, drc(full) 6,240 MIM.e (four a MIM, the tech file's
+  rule noted above); bank_weights at tt on the array with its trim at rest 0.0474 units (as before).
+- **comp_trim on the extracted array.** The bench now runs the drawn array (cdac_array, extracted,
+  with its trim) in place of two cdac_half schematics and ip/trim_caps.sp. tt_1p20V_27C: step 0.280
+  mV largest, 0.203 smallest (the 31/32 carry), 0.257 mean; range -16.17 / +16.18 mV; trim_inl_steps
+  0.127; move 0.997 ns; return 1.537 ns; every row met (schematic before: 0.286 mV, +-17.4 mV,
+  0.048, 0.49 ns, 0.84 ns: the middle node's extracted load lowers the step, the bit nets' loads
+  slow the drivers). ss_1p08V_m40C: 0.285 mV, 0.223 smallest, range -16.42 / +16.43 mV, 0.141 steps,
+  move 1.238 ns (row 1.5), return 2.306 ns; every row met. ff_1p32V_125C: 0.277 mV, 0.198 smallest,
+  range -15.90 / +15.89 mV, 0.148 steps, move 1.104 ns, return 1.396 ns; every row met. Runs:
+  comp_trim tt (trim_tt), ss (trim_ss), ff (trim_ff).
+- **adc_step on the drawn trim, tt_1p20V_27C.** Codes 5, 1018, 1018, 5, 5 against the held charges'
+  5.12 and 1018.9 (held -+906.86 mV), track_err_lsb 0.0014, conv_ns 48.67, five conversions, 634 s
+  of transient for 760 ns (0.83 s per ns). Run: adc_step tt (step_tt).
+- **Not rerun on the drawn trim:** comp_kick keeps its schematic halves with ip/trim_caps.sp (the
+  drawn trim's larger middle-node load is not in it); adc_convert, adc_decide, adc_mode, adc_fast and
+  cal_mismatch, and signoff/leotrim.toml as a whole, wait for the next CI run.
+
 ## Sequencer, d_cosim cell and model
 Each entry: what failed, its cause, its fix, and the run that showed it.
 
