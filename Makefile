@@ -19,12 +19,12 @@ NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice
 all: sequencer layout
 
 # The drawn CDAC array with the offset trim's capacitors. The script reads its groups from
-# ip/gen_cdac_array.py (which reads ip/gen_cdac_half.py and ip/gen_trim_caps.py); the schematic it is
+# ip/gen_cdac_array.py (which reads ip/gen_cdac_half.py and ip/trim_design.py); the schematic it is
 # checked against is ip/cdac_array.sp.
 KLAYOUT ?= klayout
 GDS := build/layout/cdac_array.gds
 layout: $(GDS)
-$(GDS): layout/cdac_array.py ip/gen_cdac_array.py ip/gen_cdac_half.py ip/gen_trim_caps.py
+$(GDS): layout/cdac_array.py ip/gen_cdac_array.py ip/gen_cdac_half.py ip/trim_design.py
 	mkdir -p build/layout
 	$(KLAYOUT) -zz -r layout/cdac_array.py
 	@test -s $@ || { echo "layout/cdac_array.py wrote no $@"; exit 1; }

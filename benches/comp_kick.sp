@@ -1,6 +1,7 @@
 * comp_kick: the comparator's kick onto the top plates at each DAC state (design review R10)
-* Both CDAC halves with their drivers held in one DAC state by DC controls (banks at code 100: the
-* 2-unit bank plate follows its parent through bank-sized switches, 0.5 and 1 unit on GND), top plates
+* The drawn array (cdac_array, both halves and the offset trim's capacitors, extracted once the layout
+* is built) with its drivers held in one DAC state by DC controls (banks at code 100: the 2-unit bank
+* plate follows its parent through bank-sized switches, 0.5 and 1 unit on GND), top plates
 * held at VCM -+ 0.49 mV by ideal switches until 1 ns (top switches and samplers off: not in the deck),
 * the trim at zero (T = 64) with TMV high, the comparator clocked once at 1.5 ns through a buf_2.
 * States (s9..s1: +1 p side to VREF and n side to GND, -1 the reverse, 0 both on VCM): +FS, -FS, after
@@ -52,8 +53,10 @@ VU1 up1 0 0
 VD1 dn1 0 0
 VM1 mid1 0 0
 VMD midd 0 {vdd}
-XCP topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd kp9a kp9b kp9c kp8a kp8b kp8c kp7a kp7b kp7c kp6a kp6b kp6c kp5a kp5b kp5c 0 cdac_half
-XCN topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bnd kn9a kn9b kn9c kn8a kn8b kn8c kn7a kn7b kn7c kn6a kn6b kn6c kn5a kn5b kn5c 0 cdac_half
+* the array with its trim: TD array on topp (the comparator's INN), TU on topn (INP), middle nodes mp, mn
+XCA topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd kp9a kp9b kp9c kp8a kp8b kp8c kp7a kp7b kp7c kp6a kp6b kp6c kp5a kp5b kp5c
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bnd kn9a kn9b kn9c kn8a kn8b kn8c kn7a kn7b kn7c kn6a kn6b kn6c kn5a kn5b kn5c
++ td5 td4 td3 td2 td1 td0 mp tu5 tu4 tu3 tu2 tu1 tu0 mn 0 cdac_array
 XDP9 bp9 up9 dn9 mid9 vref vcm vdd 0 cdac_driver s=254
 XDN9 bn9 dn9 up9 mid9 vref vcm vdd 0 cdac_driver s=254
 XDP8 bp8 up8 dn8 mid8 vref vcm vdd 0 cdac_driver s=126
@@ -117,7 +120,6 @@ Vck ck_s 0 PWL(0 0 1.5n 0 1.55n {vdd})
 XCKB clkc ck_s vdd 0 sg13g2_buf_2
 Vhi hi 0 {vdd}
 XCMP topn topp clkc hi hi 0 0 0 0 0 0 outp outn valid tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vref vdd 0 comparator
-XTC topn topp tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 0 trim_caps
 .subckt loadout n vdd vss
 XL1 nc1 n vdd vss sg13g2_inv_1
 XL2 nc2 n vdd vss sg13g2_inv_1

@@ -4,12 +4,12 @@
 * CLKC high = evaluate, low = reset (OUTP = OUTN = VALID = 0).
 * V(INP) > V(INN) -> OUTP rises; else OUTN rises; VALID = OUTP or OUTN, monotonic within a cycle.
 * INP and INN are the n-side and p-side top plates; the trim capacitors (two bridged arrays of
-* ip/gen_trim_caps.py, drawn in cdac_array) hang on them and their bottom nets TU5..TU0 (on INP) and
+* ip/trim_design.py, drawn in cdac_array) hang on them and their bottom nets TU5..TU0 (on INP) and
 * TD5..TD0 (on INN) are driven here.
 *
 * Offset trim, 7 bits sign-magnitude: TRIM6 = sign (1: the INP side moves, acting as a positive
 * V(INP) - V(INN)), TRIM5..TRIM0 = magnitude M (0..63). Trim offset = (TRIM6 ? +M : -M) x step,
-* step = Cu/6 x VREF / C_top (bridge ratio of ip/gen_trim_caps.py), about 0.27 mV on 2.7 pF plates.
+* step = Cu/6 x VREF / C_top (bridge ratio in ip/trim_design.py), about 0.26 mV on 2.7 pF plates.
 * From the sequencer's offset-binary code T (0..127, zero trim at 64):
 *   TRIM6 = T[6];  M = T[6] ? T[5:0] : min(64 - T, 63)   (two's-complement negation, clamped)
 * so the trim is (T - 64) x step for T = 1..127, and T = 0 gives the same as T = 1 (a flat step on

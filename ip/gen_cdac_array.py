@@ -6,7 +6,7 @@ cell that the top level instantiates in place of the two cdac_half instances.
 
 Run from the project root: python3 ip/gen_cdac_array.py
 The capacitor groups are those of ip/gen_cdac_half.py (one cap_cmim instance per drawn unit, never m=),
-placed in the grid, and the offset trim's bridged array of ip/gen_trim_caps.py on each half, drawn in
+placed in the grid, and the offset trim's bridged array of ip/trim_design.py on each half, drawn in
 the trim rows above the grid. No wire-load estimates: the extraction of the drawn cell replaces them.
 
 Trim groups of one half (names with the side after the first letter: T5 -> TP5, TN5; TM -> TPM, TNM):
@@ -23,7 +23,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import gen_cdac_half as half  # noqa: E402
-import gen_trim_caps as trim  # noqa: E402
+import trim_design as trim  # noqa: E402
 
 CELL = "cdac_array"
 
@@ -86,7 +86,7 @@ def netlist():
         "* One cap_cmim instance per drawn unit (no m=): each unit carries its own mismatch draw.",
         "* Per half: the groups of cdac_half (254,126,62,30,14,8,4,2,1 units, dummy 1, banks 0.5/1/2 on",
         f"* the upper five); {fillers} fillers (top plate over a VSS bottom plate, filling the",
-        f"* {rows} x {cols} grid); the offset trim's bridged array (ip/gen_trim_caps.py): a bridge of {cb:g} units",
+        f"* {rows} x {cols} grid); the offset trim's bridged array (ip/trim_design.py): a bridge of {cb:g} units",
         "* from the top plate to the middle node TPM / TNM and bits T5..T0 of 32..1 units from the middle",
         "* node (their top plate) to the bit nets TP5..TP0 / TN5..TN0; and "
         f"{dummies} dummy units with both plates on VSS",

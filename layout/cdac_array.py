@@ -27,7 +27,7 @@ fills the odd columns of odd rows and spread cells of even rows, B8 the rest of 
 B7, B6, B5 share the rest of the odd rows. Even rows so carry B9, B8 and small nets, odd rows B9, B7,
 B6, B5: at most seven lines a row, two slots (0.62 um) apart on each layer.
 
-Trim rows (the comparator's offset trim, ip/gen_trim_caps.py, one bridged array a half), above the
+Trim rows (the comparator's offset trim, ip/trim_design.py, one bridged array a half), above the
 grid inside the ring, bottom up:
     S0      dummies on VSS (the former top ring row: the grid keeps its edge as before)
     BR      the bridge (12 units and a half, top plate on TOP, bottom plates on the middle node TM)
@@ -43,7 +43,7 @@ The trim nets' lines run under the trim rows only, to trunks of their own at the
 channel, above the grid nets' trunks.
 
 Every group of the grid comes from groups() in ip/gen_cdac_array.py (the schematic's generator, which
-reads ip/gen_cdac_half.py), the trim's from trim_groups() there (which reads ip/gen_trim_caps.py).
+reads ip/gen_cdac_half.py), the trim's from trim_groups() there (which reads ip/trim_design.py).
 """
 import os
 import sys

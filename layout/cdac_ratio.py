@@ -17,7 +17,7 @@
    2 + 79p units). p is read back from each capacitor's needed code:
        p_k = (need_k / C_unit - 2) * C_unit / m_k, m = 4, 9, 19, 39, 79 for MSB-4 .. MSB
    with C_unit the mean of the single-unit nets (B1, BD, the banks' B) of that half.
-4. The offset trim of each half (the bridged array of ip/gen_trim_caps.py): the bridge Cb (middle node
+4. The offset trim of each half (the bridged array of ip/trim_design.py): the bridge Cb (middle node
    to its top plate), each bit's capacitance C_k to the middle node, the middle node's total Cm, and
    each bit net's direct coupling d_k to the top plate outside the bridge (the middle node held at
    0 V). A bit's weight at the top plate is w_k = Cb C_k / Cm + d_k; the figures compare the weights

@@ -654,7 +654,8 @@ named, and `signoff sim signoff/leotrim.toml BENCH --corner NAME` (development r
   under TM straps joined at the channel end over a tap cell (a Metal5 pad without MIM, TopVia1 down to
   TM's line); dummies on VSS at the rows' ends; the trim nets' lines run under the trim rows only, to
   trunks of their own above the grid's trunks. The middle nodes are ports (TPM, TNM), so the level
-  above gives them the 1 TOhm DC path that ip/trim_caps.sp held.
+  above gives them the 1 TOhm DC path that the former schematic cell trim_caps held. The trim's sizes
+  are in ip/trim_design.py; no bench uses a separate trim schematic any more.
 - **One-line nets' trunks too short (M1.d, Pin.e).** What failed: KLayout's deck, four of each (T1 and
   T0 of both halves, each in one row only: a trunk of 0.29 um, its pin outside it); LVS lost their
   bit plates. Fix: a trim net's trunk is at least 1.2 um long. Run: --only drc,lvs.
@@ -688,9 +689,18 @@ named, and `signoff sim signoff/leotrim.toml BENCH --corner NAME` (development r
 - **adc_step on the drawn trim, tt_1p20V_27C.** Codes 5, 1018, 1018, 5, 5 against the held charges'
   5.12 and 1018.9 (held -+906.86 mV), track_err_lsb 0.0014, conv_ns 48.67, five conversions, 634 s
   of transient for 760 ns (0.83 s per ns). Run: adc_step tt (step_tt).
-- **Not rerun on the drawn trim:** comp_kick keeps its schematic halves with ip/trim_caps.sp (the
-  drawn trim's larger middle-node load is not in it); adc_convert, adc_decide, adc_mode, adc_fast and
-  cal_mismatch, and signoff/leotrim.toml as a whole, wait for the next CI run.
+- **comp_kick on the extracted array.** The bench now runs the drawn array with its trim in place of
+  two cdac_half schematics and the trim's schematic: kick_int / kick_tx 0.048 / 0.049 mV at tt, 0.053 /
+  0.050 ss, 0.045 / 0.021 ff (schematic before: 0.062 / 0.052, 0.078 / 0.045, 0.086 / 0.071); every
+  row met; the planted fault (input dummies removed, tests/faults/comp_no_dummies.patch) still fails
+  kickback_window on it: 0.316 mV at ff. Runs: comp_kick tt (kick_tt), ss (kick_ss), ff (kick_ff),
+  the patched copy at ff (fault_kick_ff).
+- **Runs on the array with its trim at rest, tt_1p20V_27C:** fe_margin (every row as before: 0.977,
+  0.626, 1.559, 0.595, 1.327, 0.595 ns), samp_stress (1.0625 x VDD, pending as before; the other rows
+  met), bank_track (bank_residue 0.036 mV). Runs: fe_tt, ss_tt, bt_tt.
+- **Not rerun on the drawn trim:** adc_convert, adc_decide, adc_mode, adc_fast and cal_mismatch (whose
+  known errors' model codes were chosen on the array before the trim was drawn), and
+  signoff/leotrim.toml as a whole, wait for the next CI run.
 
 ## Sequencer, d_cosim cell and model
 Each entry: what failed, its cause, its fix, and the run that showed it.
