@@ -59,12 +59,15 @@ XB2 t2 b2 vdd 0 sg13g2_buf_1
 XB1 t1 b1 vdd 0 sg13g2_buf_1
 XB0 t0 b0 vdd 0 sg13g2_buf_1
 XTMV tmv 0 0 post vdd 0 sg13g2_a21o_1
-* top plates: the drawn array, both top switches, the trim capacitors
+* top plates: the drawn array with its trim capacitors, both top switches
 XCA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 cdac_array
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm 0 0 vcm
++ td5 td4 td3 td2 td1 td0 mp tu5 tu4 tu3 tu2 tu1 tu0 mn 0 cdac_array
+* the trim bridges' middle nodes touch no junction: 1 TOhm gives them a DC path in simulation only
+RMP mp 0 1T
+RMN mn 0 1T
 XTP topp vcm vref topsw offp vdd 0 top_switch
 XTN topn vcm vref topsw offn vdd 0 top_switch
-XTC topn topp tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 0 trim_caps
 VOS inp topn dc 0
 XD inp topp clkc tmv t6 t5 t4 t3 t2 t1 t0 op on va tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vref vdd 0 comparator
 Xw1 op 0 cparasitic c=10f
