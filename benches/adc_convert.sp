@@ -44,6 +44,9 @@ save v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_d
 stop when v(run_done) > 0.5
 * largest step 0.07 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged (design notes)
 tran 0.5n $&tstop 0 0.07n uic
+* the time the run ended (by count, run_stop.sp), for the README's simulation-time table
+let run_end_ns = time[length(time)-1]*1e9
+echo "run_end_ns = $&run_end_ns"
 wrdata adc_convert.txt v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_err) i(vdd) i(vref) i(vcm) v(clk) v(xadc.ack) v(xadc.clkc)
 rusage all
 .endc

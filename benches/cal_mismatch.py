@@ -161,6 +161,9 @@ stop when v(run_done) > 0.5
 * largest step 0.07 ns: with 0.1 ns the comparator's regeneration is integrated too coarsely to trust a
 * close decision, and a step across CLKC's edge can leave Newton diverged (design notes)
 tran 0.5n {TSTOP:g} 0 0.07n uic
+* the time the run ended (by count, run_stop.sp), for the README's simulation-time table
+let run_end_ns = time[length(time)-1]*1e9
+echo "run_end_ns = $&run_end_ns"
 wrdata cal_wave.txt v(cal_done) v(cal_err) v(xadc.clkc)
 {reads}
 echo CAPS_DONE

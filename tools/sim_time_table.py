@@ -4,8 +4,9 @@
 """Writes the README's simulation-time table (generator of the README's simulation-time section).
 
 Reads every run of the whole-ADC benches under the given folders (DIR/**/spec/BENCH/CORNER/run.log and
-the run.sp beside it, as `signoff run` and `signoff sim` leave them): the transient's stop time from the
-deck's tran line, ngspice's transient analysis time, iterations and accepted time points, and prints one
+the run.sp beside it, as `signoff run` and `signoff sim` leave them; cal_mismatch.log and cal_mismatch.sp
+for that command bench): the transient's end (run_end_ns for a run ended by count, the deck's tran stop
+otherwise), ngspice's transient analysis time, iterations and accepted time points, and prints one
 row a run with the wall time per simulated ns (a run stopped by 'timestep too small' counts the
 time it reached). adc_step (CAL_SKIP: conversions only) and cal_mismatch
 (reset to CAL_DONE: calibration only) give the two apart; adc_convert holds both.
@@ -38,7 +39,7 @@ def stop_ns(deck: str) -> float:
 
 def row(log: Path) -> list[str]:
     text = log.read_text(errors="replace")
-    deck = (log.parent / "run.sp").read_text(errors="replace")
+    deck = log.with_suffix(".sp").read_text(errors="replace")
     got = {}
     for key, name in (("Transient analysis time", "s"), ("Transient iterations", "it"),
                       ("Accepted timepoints", "pts")):
@@ -48,8 +49,13 @@ def row(log: Path) -> list[str]:
         got[name] = float(m.group(1))
     ns = stop_ns(deck)
     stopped = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", text)
+    ended = re.search(r"^run_end_ns\s*=\s*([0-9.eE+-]+)", text, re.M)
     if stopped:                                    # a run that stopped: the time it reached
         ns = float(stopped.group(1)) * 1e9
+    elif ended:                                    # a run ended by count (benches/run_stop.sp)
+        ns = float(ended.group(1))
+    elif "condition met: stop" in text:
+        raise SystemExit(f"{log}: the run ended by count but printed no run_end_ns")
     bench, corner = log.parent.parent.name, log.parent.name
     return [bench, corner, f"{ns:.0f}" + (" (stopped)" if stopped else ""), f"{got['s'] / 60:.1f}",
             f"{got['s'] / ns:.2f}", f"{int(got['it']):,}", f"{int(got['pts']):,}"]
@@ -106,8 +112,8 @@ def main() -> None:
     run, dirs = sys.argv[1], [Path(d) for d in sys.argv[2:]]
     rows = []
     for d in dirs:
-        for log in sorted(d.glob("**/spec/*/*/run.log")):
-            if log.parent.parent.name in BENCHES:
+        for log in sorted(d.glob("**/spec/*/*/run.log")) + sorted(d.glob("**/spec/cal_mismatch/*/cal_mismatch.log")):
+            if log.parent.parent.name in BENCHES and log.with_suffix(".sp").exists():
                 rows.append(row(log))
     if not rows:
         raise SystemExit("no whole-ADC run found")
