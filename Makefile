@@ -3,6 +3,8 @@
 #                    build/rtl/cal_sequencer.so (out-of-tree, never committed)
 #   make layout      the drawn CDAC array: build/layout/cdac_array.gds from layout/cdac_array.py (never committed)
 #   make test        the tests: pytest, then signoff run on every configuration in signoff/, then the pending list
+#   make crossings   each block's shortest bench at the crossing corners (outside CI and make test):
+#                    tools/crossings.py, results in build/crossings/results.md and doc/crossings.md
 #   make convert     the main job: the whole ADC at typical (calibration, 32 conversions of the sine),
 #                    printing the calibration codes, the 32 codes and code_err_lsb
 
@@ -15,7 +17,7 @@ RTL_SEQ := rtl/cal_sequencer.sv
 # PREFIX/bin/ngspice -> PREFIX/share/ngspice/scripts/src.
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
 
-.PHONY: all sequencer layout test convert clean-rtl
+.PHONY: all sequencer layout test convert crossings clean-rtl
 all: sequencer layout
 
 # The drawn CDAC array. The script reads its groups from ip/gen_cdac_array.py (which reads
@@ -65,6 +67,11 @@ test: sequencer layout
 convert: sequencer layout
 	$(SIGNOFF) sim signoff/leotrim.toml adc_convert --corner tt_1p20V_27C --out build/convert
 	@grep -h -E "^# CALSEQ|^code_[0-9]+ =|^code_err_lsb|^power_uw|^cal_done_ns|^cal_err|^trim_code|^conversions_completed" build/convert/spec/adc_convert/tt_1p20V_27C/run.log
+
+# The crossing corners (benches/crossings.corners.toml) through benches/crossings.toml and
+# benches/crossings_array.toml, two simulations at a time; not part of make test
+crossings: sequencer layout
+	$(PYTHON) tools/crossings.py
 
 clean-rtl:
 	rm -rf $(BUILD)
