@@ -213,6 +213,7 @@ MOS count of each block of the top level (from adc_step's netlist):
 
 - doc/design_review.rst: every design-review finding, its failing case, fix, test or run and latest result.
 - doc/design-notes.md: every design failure met, its cause, its fix and the run that showed it.
+- doc/crossings.md: each block's shortest bench at the crossing corners (`make crossings`), met and missed.
 - doc/cdac_array.png: the drawn CDAC array.
 - signoff/leotrim.limits.toml: the locked limits, an unchanged copy; signoff/leotrim.toml with
   signoff/frontend.toml and signoff/comparator.toml: cells, benches and the project's own rows;

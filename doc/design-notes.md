@@ -827,3 +827,34 @@ bank search), KLU with rshunt=1e12 throughout.
    and about 23 ns at ss (dev_speed_cal at ss_1p08V_m40C; the plan's target about 12 ns). 50 fF gave about
    3.5 mV of settling error in the bank test's pre-state at tt (dev_speed_cal), so the timers stay at 80 fF
    until the drivers are faster.
+
+## Crossing corners (make crossings)
+
+Runs: `make crossings` (tools/crossings.py: signoff sim of benches/crossings.toml and
+benches/crossings_array.toml at each crossing corner), development run on the files of commit 777d17b,
+2026-12-25; every figure and the crossings' definitions are in doc/crossings.md. Nothing was mended.
+
+- **Comparator offset sigma over 3.7 mV at fast and hot (open).** comp_offset over 30 mismatch samples
+  at zero trim: 3.92 mV at ff_1p08V_125C and 3.75 mV at ff_1p32V_125C_wcs against the 3.7 mV that the
+  trim's range covers at 4.5 sigma (design review DR1); 3.27 mV at ss_1p32V_m40C and 3.29 mV at
+  ss_1p08V_m40C_bcs, 3.42 mV at typical (CI run of 2f71dca). Samples reach -7.82 and +7.69 mV, within the
+  trim's 17.35 mV (comp_trim at the same crossing), so these 30 draws calibrate; the 4.5-sigma part does
+  not. The runs show it at fast transistors and 125 C, larger at 1.08 V than at 1.32 V; which share
+  is the input pair's and which the latch's was not separated (the sign-off row is held at typical
+  only, so ff_1p32V_125C is not judged either). Fix not made: a larger trim step through the bridge
+  ratio (0.31 mV, within trim_step's 0.4 mV, gives 19.5 mV over 63 codes) or a larger input pair
+  (offset sigma falls as 1/sqrt(WL)). Pending: crossing_comp_offset_ff_1p08V_125C,
+  crossing_comp_offset_ff_1p32V_125C_wcs.
+- **A track_ctl gate over the kit's 1.65 V at ss, 1.32 V, -40 C (open).** samp_stress: front_end_rated
+  1.6513 V: the upper NMOS of the nand2 that makes OFFB (both top switches sensed off) has its drain at
+  1.320 V and its source, the stack's inner node, at -0.331 V at 48.41 ns, as tracking begins; the nand3
+  of ACTX has its inner node at -0.316 V. Cause read from the waveforms: OFFP and OFFN fall while the
+  output is high, and the falling gates couple the floating inner node below VSS; at -40 C the junction
+  leakage does not pull it back, and 1.32 V leaves no margin. The largest forward bias of any junction
+  in the deck (samp_all_fwd_max_v, printed, no row) is 0.331 V, the same figure. Fix not made: an inner-node discharge (the input that falls
+  last on the lower device) or a gate whose inner node is held, in track_ctl. Pending:
+  crossing_front_end_rated_ss_1p32V_m40C.
+- **sampler_stress at every crossing (open, as at sign-off).** 1.0557 x VDD at ss_1p32V_m40C and 1.0705
+  at ss_1p08V_m40C_bcs (the bootstrap's xm9 gate to drain), 1.0953 at ff_1p08V_125C and 1.0815 at
+  ff_1p32V_125C_wcs (the top switch's gate to top plate: the held top plate's kick, design review R4);
+  the section "sampler_stress (<= 1.0 x VDD): recorded attempts" has the attempts. Pending: crossing_sampler_stress.
