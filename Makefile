@@ -4,7 +4,8 @@
 #   make layout      the drawn CDAC array: build/layout/cdac_array.gds from layout/cdac_array.py (never committed)
 #   make test        the tests: pytest, then signoff run on every configuration in signoff/, then the pending list
 #   make crossings   each block's shortest bench at the crossing corners (outside CI and make test):
-#                    tools/crossings.py, results in build/crossings/results.md and doc/crossings.md
+#                    tools/crossings.py, results in build/crossings/results.md (its --doc RUN writes
+#                    them into doc/crossings.md)
 #   make convert     the main job: the whole ADC at typical (calibration, 32 conversions of the sine),
 #                    printing the calibration codes, the 32 codes and code_err_lsb
 
