@@ -73,7 +73,9 @@ XD inp topp clkc tmv t6 t5 t4 t3 t2 t1 t0 op on va tu5 tu4 tu3 tu2 tu1 tu0 td5 t
 Xw1 op 0 cparasitic c=10f
 Xw2 on 0 cparasitic c=10f
 Xw3 va 0 cparasitic c=10f
-.option method=gear reltol=1e-4
+* rshunt: 1 pS on every node (50 ms with 50 fF): with the drawn array's trim at ss_1p08V_m40C nine of
+* the runs' operating points failed without it (gmin and source stepping and the transient fallback)
+.option method=gear reltol=1e-4 rshunt=1e12
 .csparam vddc={vdd}
 .save v(xd.xa) v(xd.xb) v(topn) v(topp) v(tmv)
 .control

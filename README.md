@@ -181,11 +181,14 @@ Budget: at most 0.5 s of wall per simulated ns for the whole ADC at every corner
 holds it with its figures and attempts, and the design notes' section Simulation speed of the whole ADC
 has the studies). Every whole-ADC bench runs with `.option method=trap xtrtol=7 reltol=2e-3 itl4=60 klu
 rshunt=1e12`, chosen by a convergence study against a tight-tolerance reference (xmu 0.4 added after
-trapezoidal ringing in comparisons, design notes), and a largest step of 0.07 ns in adc_convert, adc_step,
-adc_decide and adc_mode (a 0.1 ns step across CLKC's rise can leave Newton diverged: 'timestep too
-small', and integrates the comparator's regeneration too coarsely to trust a close decision, design
-notes); adc_fast and cal_mismatch still run with 0.1 ns. A run that stopped with 'timestep
-too small' includes ngspice's retries at the failing point, so its s per ns reads high.
+trapezoidal ringing in comparisons, design notes), and a largest step of 0.07 ns (a 0.1 ns step across
+CLKC's rise can leave Newton diverged: 'timestep too small', and integrates the comparator's regeneration
+too coarsely to trust a close decision, design notes). Each starts from a power-up under reset, not from an
+operating point (every node at 0 V, VDD, VREF and VCM ramping up in 2 ns while RST_N is low), and
+adc_convert, adc_fast and cal_mismatch end by count (benches/run_stop.sp: 32 conversions after CAL_DONE,
+or CAL_DONE), so the simulated time below is each run's own. A run that stopped with 'timestep too small'
+includes ngspice's retries at the failing point, so its s per ns reads high. cal_mismatch (reset to
+CAL_DONE) gives the calibration's cost, adc_step (CAL_SKIP) the conversions'.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
 Run: the same CI run (bash .ci/run of commit 2f71dca, eight runs at once on 8 cores). Transient analysis time from each run's ngspice log, one thread a run.

@@ -241,6 +241,14 @@ signoff/pending. The sections after the first were written by the block's design
   more than from an operating point. Fix (bench): the two flops are cleared while RST_N is low. The post
   scripts count conversions from CAL_DONE's rise at VDD/2, which the power-up does not reach (CAL_DONE
   rises to 0.24 V at 0.8 ns, with VDD at 0.5 V, then falls: the copy of adc_convert's deck at ff).
+- **trim_loop's operating points at ss on the array's drawn trim.** What failed: trim_loop at
+  ss_1p08V_m40C with the trim capacitors taken from the drawn array's extraction (in place of their
+  schematic) printed no figures: nine of its runs' operating points failed (dynamic and true gmin stepping,
+  source stepping, then 'Transient op failed, timestep too small'; development run m_trim_loop_ss); tt and
+  ff converged. Cause: not read further; the bench had no shunt on its nodes, where every whole-ADC bench
+  and comp_kick have 1 pS (rshunt 1e12). Fix (bench): rshunt=1e12 (50 ms with 50 fF, far from the bench's
+  nanoseconds); ss then met every row (residual 0.0017 step, margin 6.09 ns, 8 mV searches within 0.66
+  step; development run tl_ss3).
 - **Runs end by count (run_stop.sp).** adc_convert and adc_fast ran to a fixed stop set from the slowest
   corner (5.4 and 3.0 us), so tt and ff simulated conversions that no figure reads (42 at tt where 32 are
   read), and cal_mismatch ran 0.8 to 1.3 us past CAL_DONE. Change (benches): an XSPICE counter of DRDY's
