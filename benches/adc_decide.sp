@@ -44,8 +44,10 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(x) v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(xadc.xcmp.xa) v(xadc.xcmp.xb) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-* largest step 0.07 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged (design notes)
-tran 0.5n 1.15u 0 0.07n uic
+* largest step 0.05 ns: a 0.1 ns step across CLKC's edge can leave Newton diverged, and with 0.07 ns
+* this bench stopped at tt at 864.75 ns the same way; it judges the closest decisions of any bench
+* (0.25 LSB residues), so it takes the finer regeneration too (design notes)
+tran 0.5n 1.15u 0 0.05n uic
 wrdata adc_decide.txt v(x) v(drdy) v(clk) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.valid) v(xadc.outp) v(xadc.xcmp.xa) v(xadc.xcmp.xb) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 rusage all
 .endc

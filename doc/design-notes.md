@@ -249,6 +249,14 @@ signoff/pending. The sections after the first were written by the block's design
   and comp_kick have 1 pS (rshunt 1e12). Fix (bench): rshunt=1e12 (50 ms with 50 fF, far from the bench's
   nanoseconds); ss then met every row (residual 0.0017 step, margin 6.09 ns, 8 mV searches within 0.66
   step; development run tl_ss3).
+- **adc_decide stopped at tt with 0.07 ns on the netlist with the drawn trim.** What failed: adc_decide at
+  tt_1p20V_27C (power-up start, the array's drawn trim) stopped with 'timestep too small' at 864.752 ns
+  (development run m_adc_decide_tt), where every earlier run of it at 0.07 ns had run through; at ss and
+  ff it ran through (wrong_decisions 0, 9 conversions). Cause: the Newton divergence of 'timestep too
+  small' (entries above), whose place moves with any change of the netlist. Change (bench): adc_decide
+  takes a 0.05 ns largest step; it judges the closest decisions of any bench (residues of 0.25 LSB), so
+  the finer regeneration serves it too; about 1.4 times the cost of 0.07 ns (study above: 1.4 s per
+  simulated ns at 0.05 ns on adc_step).
 - **Runs end by count (run_stop.sp).** adc_convert and adc_fast ran to a fixed stop set from the slowest
   corner (5.4 and 3.0 us), so tt and ff simulated conversions that no figure reads (42 at tt where 32 are
   read), and cal_mismatch ran 0.8 to 1.3 us past CAL_DONE. Change (benches): an XSPICE counter of DRDY's
