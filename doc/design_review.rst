@@ -128,9 +128,10 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        ngspice 45 does not recover, design notes); a 0.07 ns largest step; tolerances from a
        convergence study; STEP quiet after CAL_DONE
      - README simulation-time table; whole-ADC benches in CI at three corners
-     - See DR9; the whole-ADC benches seek their operating point with RST_N low and the input near full
-       scale: dynamic gmin stepping converges at tt and ss; at ff only the transient fallback finds it
-       (CI; pending ``whole_adc_operating_point``)
+     - See DR9; the whole-ADC benches start from a power-up under reset (every node at 0 V, VDD, VREF
+       and VCM ramped up in 2 ns while RST_N is low) instead of an operating point, which at ff only
+       ngspice's transient fallback found; the power-up gives the same comparisons as the fallback's
+       start (copies of adc_convert's ff deck, design notes)
    * - R2
      - cal_vs_model cannot fail
      - serious
@@ -176,8 +177,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - Stops from the slowest corner with margin; STEP gated by CAL_DONE; conversions completed printed
      - Every whole-ADC bench prints conversions_completed and fails short of its count
-     - Every whole-ADC bench prints conversions_completed; stops from the slowest corner (adc_convert
-       5.4 us, cal_mismatch 2.3 us)
+     - Every whole-ADC bench prints conversions_completed; adc_convert and adc_fast end 14 ns after the
+       32nd DRDY after CAL_DONE and cal_mismatch 22 ns after CAL_DONE (benches/run_stop.sp), bounded by
+       stops from the slowest corner (adc_convert 5.4 us, adc_fast 3.0 us, cal_mismatch 2.3 us)
    * - R8
      - Bit-order test a round trip; tracking row against 0.98 mV; step not triggered from DRDY; no wire
        loads; noise columns; DR3's time not printed
