@@ -215,7 +215,9 @@ def main() -> None:
     caps = sorted({c.device for c in flat.caps
                    if {aliases.get(c.a, c.a), aliases.get(c.b, c.b)} & keep})
     (run / "cal_mismatch.sp").write_text(deck(header, netlist, caps, str(vref)))
-    osdi = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    if not env.get("PDK_ROOT"):
+        raise post.BenchError("PDK_ROOT is not set: the kit's OSDI models cannot be found")
+    osdi = Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (run / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
     t0 = time.time()
     with open(run / "cal_mismatch.log", "w") as log, open(run / "cal_mismatch.err", "w") as err:
