@@ -30,11 +30,13 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - comp_trim met at three corners on the drawn array's extraction with its trim: largest step
        0.280 / 0.285 / 0.277 mV, range at least 16.17 / 16.42 / 15.89 mV, linearity 0.127 / 0.141 /
        0.148 steps (tt / ss / ff, development runs; 0.286 mV and -17.4..+17.4 mV on the schematic
-       before); cal_mismatch's 8 mV sample (sample 3): within 1 step at tt, stopped at
-       1.77 us at ss after CAL_DONE, stopped at ff (CI runs of df40636 and 2f71dca, 0.1 ns); with
-       0.07 ns trim 47, the model's, within 1 step at tt (development run); pending ``dr1_offset_8mv``;
-       trim_loop met at three corners: the +8 / -8 mV searches end on 34 / 93, 0.53 / 0.47 step (tt),
-       0.78 / 0.22 (ss), 0.16 / 0.84 (ff) from the cancelling code, unsaturated (local runs of 6f61cba)
+       before); cal_mismatch's 8 mV sample (sample 3) on the drawn trim: trim 16 / 17 / 13, the model's,
+       every bank within 1 step, CAL_ERR low (tt / ss / ff, development runs; pending
+       ``dr1_offset_8mv``); trim_loop on the drawn trim met at three corners: the 8 mV searches end
+       0.72 / 0.66 / 0.59 step from the cancelling code, unsaturated, the trim settled within 0.0012 /
+       0.0017 / 0.0020 step 4.46 / 6.09 / 3.58 ns before the next CLKC (development runs); at the
+       crossing corners the offset's sigma reaches 3.92 mV at ff 1.08 V 125 C, over the 3.7 mV that the
+       trim's range covers at 4.5 sigma (doc/crossings.md; pending ``crossing_comp_offset_*``)
    * - DR2
      - Search rule biases every bank upward; a perfect array ends on 101
      - serious
@@ -93,12 +95,12 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - Simulation time: the main bench times out, CI overruns
      - serious
      - KLU, rshunt, xtrtol = 7, reltol = 2e-3 (design notes, second speed study); a 0.07 ns largest
-       step where it was run at three corners (adc_convert, adc_step, adc_decide, adc_mode); lean loop
-       and banks
+       step in every whole-ADC bench (0.05 ns in adc_decide); runs end by count (benches/run_stop.sp);
+       lean loop and banks
      - README simulation-time table; every bench's minutes 1.5 x its measured time
      - 0.5 s/ns not met (README's simulation-time table); adc_convert runs through at tt and ss and
-       stops with 'timestep too small' at ff after 15 conversions; adc_fast and cal_mismatch, still at a
-       0.1 ns largest step, stop too (pending ``whole_adc_time_step``)
+       stops with 'timestep too small' at ff after 18 conversions; adc_fast runs through at tt; one of
+       nine cal_mismatch runs stops (pending ``whole_adc_time_step``)
    * - DR10
      - Comparator noise breaks the search at the planned test swing
      - serious
@@ -111,10 +113,10 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - Known capacitor errors per sample so that the model's codes reach 001 and 110; CAL_ERR low
      - cal_mismatch (command bench)
-     - Built (cal_mismatch, known errors per sample, model codes 001 and 110 reached); with 0.1 ns tt
-       samples 1 and 3 within 1 step, ss sample 2 0 steps, six runs stopped (CI runs of df40636 and
-       2f71dca); with 0.07 ns four runs at tt and ss within 1 step, at ff two stopped and one ended with
-       CAL_ERR (development runs; pending ``leotrim:spec:cal_vs_model``)
+     - Built (cal_mismatch, known errors per sample, model codes 001 and 110 reached); with 0.07 ns, the
+       power-up start and the drawn trim eight of nine runs within 1 step with CAL_ERR low (tt 0, 1, 1;
+       ss samples 2 and 3: 0, 0; ff 1, 1, 1), ss sample 1 stopped with 'timestep too small' at
+       1.287 us (development runs; pending ``leotrim:spec:cal_vs_model``)
    * - C2
      - A shared bootstrap overstresses the switches after a large input change
      - serious

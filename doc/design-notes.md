@@ -275,6 +275,23 @@ signoff/pending. The sections after the first were written by the block's design
   0.058 ns) while on, 0.5 ns while off; by the whole ADC's busy and quiet times that would save about
   30 % of the points at tt but about 11 % at ss, the slowest run in CI, and it changes every step of
   every bench. Runs: decks of ideal sources and an RC (development runs pace, paceq, sq).
+- **The whole ADC on the netlist with the drawn trim, from the power-up, ending by count (development
+  runs, signoff sim of each bench at each corner; the CI run of the same revision repeats them).**
+  adc_convert: tt CAL_DONE at 1006.4 ns, trim 63 and code 100 in every bank, CAL_ERR low, 32 conversions,
+  code error 0.577 LSB, 217.9 uW, 70 minutes with seven to nine simulations at once; ss CAL_DONE at
+  1464.5 ns, 1.008 LSB, 174.6 uW, 75 minutes; ff CAL_DONE at 820.1 ns (bank 7 a = 5, bank 9 b = 4, every
+  code 100, CAL_ERR low), then 'timestep too small' at 2.888 us after 18 conversions, 0.35 ns after a
+  CLKC rise. adc_fast at tt ran through for the first time (0.07 ns): 32 conversions after CAL_DONE at
+  1006.4 ns, but a code error of 79.0 LSB at 20 MS/s (the stretch row): the codes drift from 246 to
+  about 312 instead of following the sine; a conversion takes 48.7 ns at tt, so about 1.3 ns of the
+  50 ns period is left to track (read from the figures; the waveforms not yet examined). cal_mismatch:
+  eight of nine runs reached CAL_DONE with CAL_ERR low and every bank within 1 step of the model (tt
+  samples 1 to 3: 0, 1, 1; ss samples 2 and 3: 0, 0; ff samples 1 to 3: 1, 1, 1; sample 3's trim 16 / 17 /
+  13 on the model's); ss sample 1 stopped with 'timestep too small' at 1.287 us, before CAL_DONE. The
+  calibration error that one earlier development run of ff sample 2 ended with (bank 9 saturated, on the
+  netlist before the trim was drawn, 0.07 ns) did not recur: ff sample 2 ended on trim 80 with every bank
+  within 1 step. adc_step, adc_decide (0.05 ns) and adc_mode ran through at three corners (track_err
+  0.0014 / 0.0192 / 0.0001 LSB, conv 48.67 / 74.45 / 38.24 ns; no wrong decision; no mode fault).
 
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
