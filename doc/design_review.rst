@@ -171,9 +171,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - A 7-bit trim array on the top plates (capacitor ratio times VREF), reviewed before it was built
      - comp_trim at three corners; trim_loop (a code right after its complement and the largest flips,
        in the loop's timing, rows trim_loop_settled and trim_loop_margin)
-     - See DR1; trim_loop met at three corners: top plates within 0.0013 / 0.0009 / 0.0019 step of the
-       code's level at the next CLKC, settled 5.02 / 6.87 / 4.16 ns before it (tt / ss / ff, local runs
-       of 6f61cba)
+     - See DR1; trim_loop on the drawn trim met at three corners: top plates within 0.0012 / 0.0017 /
+       0.0020 step of the code's level at the next CLKC, settled 4.46 / 6.09 / 3.58 ns before it (tt /
+       ss / ff, development runs)
    * - R7
      - Benches stop too close to their work; STEP pulses after CAL_DONE
      - serious
@@ -212,8 +212,8 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - 7-bit signed trim, nominal step about 0.28 mV; TRIM 7 bits in sequencer, tests and model
      - comp_trim; trim_loop (step on the drawn array); tests/test_calibration.py, tests/test_sequencer.py
-     - See DR1 and R6; trim_loop's step on the drawn array 0.271 / 0.274 / 0.268 mV (tt / ss / ff, local
-       runs of 6f61cba)
+     - See DR1 and R6; trim_loop's step on the drawn trim 0.257 / 0.260 / 0.252 mV (tt / ss / ff,
+       development runs)
    * - P2
      - A top-plate trim acts only if it moves after the top switch opens, in both modes
      - serious
@@ -223,7 +223,7 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - POST = GO and PD and OFF, so in calibration TMV also waits for both top switches sensed off
        (reading of the loop); the 8 mV sample is pending (see DR1); trim_loop: with TMV 2.2 ns after
        the top switches open (ss) the trim acts and both 8 mV searches end within one step of the
-       cancelling code at three corners (local runs of 6f61cba)
+       cancelling code at three corners (development runs on the drawn trim)
    * - P3
      - The interlock must sense the switch's gate at every corner and hold every first move
      - serious
