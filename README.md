@@ -14,17 +14,17 @@ and of the project, its figure at each corner and the run that made it; what is 
 stands in signoff/pending with its reason, and CI prints that list.
 
 State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x
-VDD (within the kit's rated 1.65 V). The whole ADC calibrates at every corner (trim and every bank on
-code 100 without mismatch, CAL_ERR low; with mismatch one development run at ff ended with CAL_ERR,
-cause not found, signoff/pending cal_vs_model) and converts: adc_convert meets main_typical at tt (0.69 LSB,
-217 uW) and holds 1.115 LSB at ss, but at ff ngspice 45 stops it with 'timestep too small' after 15
-conversions, and it still stops adc_fast and most cal_mismatch runs, which keep a 0.1 ns largest step
-(design notes, section SAR loop, top level and whole-ADC benches; signoff/pending, whole_adc_time_step).
-A simulated ns of the whole ADC costs more than the 0.5 s of wall time of the budget.
-The comparator's offset trim is drawn in the CDAC array and simulated extracted by every bench on the
-drawn array (comp_trim too); the table below is from the CI run of 2f71dca, before it was drawn: the
-drawn trim's figures (comp_trim at three corners, adc_step at tt, the array's rows) are in the design
-notes, section CDAC array layout, until the next CI run.
+VDD (within the kit's rated 1.65 V); at the crossing corners (doc/crossings.md) the comparator's offset
+spread at ff and 125 C exceeds what the trim's range covers at 4.5 sigma, and one front-end device reaches
+1.6513 V at ss, 1.32 V, -40 C. The comparator's offset trim is drawn in the CDAC array, so every bench on
+the array simulates its extraction. The whole ADC starts from a power-up under reset, calibrates at every
+corner (trim 63 and every bank on code 100 without mismatch, CAL_ERR low; with mismatch eight of nine
+cal_mismatch runs within 1 step of the model) and converts: adc_convert meets main_typical at tt (0.577
+LSB, 217.9 uW) and holds 1.008 LSB at ss, but at ff ngspice 45 stops it with 'timestep too small' after 18
+conversions, and it stops one cal_mismatch run (design notes, section SAR loop, top level and whole-ADC
+benches; signoff/pending, whole_adc_time_step). adc_fast converts at 20 MS/s but misses the stretch row
+(79 LSB; a conversion leaves about 1.3 ns of the 50 ns period to track). A simulated ns of the whole ADC costs more than the 0.5 s of wall
+time of the budget, and CI takes longer than its 75 minutes (signoff/pending).
 
 ## Block diagram
 
@@ -79,34 +79,32 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit 2f71dca with an empty HOME, 2026-12-25 (91 min 22 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN; signoff/cdac_array.toml: SIGNOFF PASS; two of its cal_mismatch runs, tt samples 1 and 2, ended by a stray SIGTERM, see design notes). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+Run: bash .ci/run on a fresh clone of commit 875eafe with an empty HOME, 2026-12-25 (88 min 20 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN, 68 of 83 spec items; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason).
-The rows trim_loop_settled to trim_loop_measured (bench trim_loop) are not in that run: their figures are
-local `signoff sim signoff/leotrim.toml trim_loop` runs of commit 6f61cba at each corner.
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
 |---|---|---|---|---|---|---|
-| convert_cal_err | <= 0 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.562 us there (see main_every_corner), after a calibration that ended with CAL_ERR low (CALSEQ lines of its log); met at tt and ss |
-| convert_count | >= 32 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.562 us there after 15 conversions (see main_every_corner); 42 at tt and 37 at ss |
-| fast_count | >= 32 |  |  |  |  | pending: not measured: adc_fast (3.0 us at tt) stopped with 'timestep too small' at 1.883 us (see whole_adc_time_step) |
+| convert_cal_err | <= 0 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.888 us there (see main_every_corner), after a calibration that ended with CAL_ERR low (CALSEQ lines of its log); met at tt and ss |
+| convert_count | >= 32 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.888 us there after 18 of its 32 conversions (see main_every_corner); 32 at tt and ss, where the run ends by count |
+| fast_count | >= 32 |  | 32 |  |  | met |
 | step_count | >= 5 |  | 5 | 5 | 5 | met |
 | mode_faults | <= 0 |  | 0 | 0 | 0 | met |
-| mode_first_held | <= 0.5 | LSB | 0.001 | 0.0038 | 0 | met |
+| mode_first_held | <= 0.5 | LSB | 0.0011 | 0.0059 | 0.0002 | met |
 | mode_count | >= 2 |  | 3 | 3 | 3 | met |
 | wrong_decisions | <= 0 |  | 0 | 0 | 0 | met |
 | decide_count | >= 9 |  | 9 | 9 | 9 | met |
-| bank_weights | <= 0.25 | units | 0.04737 | 0.04244 | 0.05329 | met |
+| bank_weights | <= 0.25 | units | 0.04736 | 0.04243 | 0.05331 | met |
 | bank_weights_measured | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_codes | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_steps | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_reset | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_skip | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_measured | >= 1 |  | 1 | 1 | 1 | met |
-| main_typical | <= 1.5 | LSB | 0.69 |  |  | met |
-| main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met at ff: adc_convert at ff_1p32V_125C stopped with 'timestep too small' at 2.562 us after 15 conversions (its calibration ended on trim 63 and code 100 in every bank with CAL_ERR low); met at tt (0.69 LSB) and ss (1.115 LSB); see whole_adc_time_step |
-| track_step | <= 0.5 | LSB | 0.0014 | 0.018 | 0.0001 | met |
-| ten_bits_in_period | <= 100 | ns | 48.68 | 74.45 | 38.2 | met |
-| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: 6 of 9 cal_mismatch runs stopped with 'timestep too small' (ff samples 1 to 3 at 0.07 to 0.21 us; ss samples 1 and 3 at 1.57 and 1.77 us, after CAL_DONE; tt sample 2 at its operating point); the other three within 1 step (tt samples 1 and 3: 1 step, ss sample 2: 0); about 36 minutes a run; with a 0.07 ns largest step tt samples 1 and 3 and ss samples 1 and 2 ran through within 1 step, and at ff samples 1 and 3 stopped (230.8 and 562.3 ns) and sample 2 reached CAL_DONE with bank 9 saturated (a = b = 0, CAL_ERR) and banks 9, 8 and 6 one step below the model's, cause not found (development runs; tt sample 2 and ss sample 3 not run) |
+| main_typical | <= 1.5 | LSB | 0.577 |  |  | met |
+| main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met at ff: adc_convert at ff_1p32V_125C stopped with 'timestep too small' at 2.888 us after 18 conversions (its calibration ended on trim 63 and code 100 in every bank with CAL_ERR low, CAL_DONE at 820.1 ns); met at tt (0.577 LSB) and ss (1.008 LSB); see whole_adc_time_step |
+| track_step | <= 0.5 | LSB | 0.0014 | 0.0192 | 0.0001 | met |
+| ten_bits_in_period | <= 100 | ns | 48.67 | 74.45 | 38.24 | met |
+| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: cal_mismatch at ss_1p08V_m40C sample 1 stopped with 'timestep too small' at 1.287 us, before CAL_DONE (see whole_adc_time_step); the other eight runs reached CAL_DONE with CAL_ERR low, the trim on the model's and every bank within 1 step of the model's a, b and code (tt samples 1 to 3: 0, 1, 1 steps; ss samples 2 and 3: 0 and 0; ff samples 1 to 3: 1, 1, 1; development runs on the netlist with the drawn trim, 0.07 ns, power-up start); 15 to 25 minutes a run |
 | dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
@@ -115,54 +113,54 @@ local `signoff sim signoff/leotrim.toml trim_loop` runs of commit 6f61cba at eac
 | sndr_nyquist | >= 55 | dB |  |  |  | pending: not built yet: the converter model |
 | sndr_low_frequency | >= 57 | dB |  |  |  | pending: not built yet: the converter model (a stretch row that is not measured fails nothing, so signoff takes no leotrim:spec key for it) |
 | comparator_noise | <= 0.5 | mV | 0.27 | 0.2423 | 0.2964 | met |
-| power | <= 400 | uW | 217.4 |  |  | met |
+| power | <= 400 | uW | 217.9 |  |  | met |
 | model_agrees | <= 1 | LSB |  |  |  | pending: not built yet: the converter model, which takes adc_convert's samples and bank codes |
-| fast_20msps | <= 1.5 | LSB |  |  |  | stretch, not measured |
+| fast_20msps | <= 1.5 | LSB | 79.02 |  |  | pending: not met (stretch row, gates nothing, so signoff takes no leotrim:spec key for it): adc_fast at tt_1p20V_27C converts its 32 samples after CAL_DONE (fast_count met) with a code error of 79.0 LSB against 1.5 (development run of the whole ADC at 20 MS/s): the codes drift from 246 to about 312 instead of following the 31/64 fs sine; a conversion takes 48.7 ns at tt (adc_step), which leaves about 1.3 ns of the 50 ns period to track (read from the figures, not yet from the waveforms) |
 | sequencer_bench | <= 0 | failures |  |  |  | pending: not built yet as a signoff bench: the Verilator bench against the model's search; the Icarus test in tests/test_sequencer.py runs in pytest |
 | sequencer_reset | <= 0 | outputs |  |  |  | pending: not built yet as a signoff bench: the Icarus reset test; tests/test_sequencer.py checks reset with STEP idle in pytest |
 | sequencer_setup | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
 | sequencer_hold | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
 | sequencer_routed | <= 0 | violations |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
-| sampler_stress | <= 1 | x VDD | 1.062 | 1.067 | 1.059 | pending: not met: 1.0625 x VDD at tt, 1.067 at ss, 1.059 at ff (samp_stress); with VIN at -0.05 or 1.05 V a switch whose gate sits at a rail sees VDD + 0.05 V, and the held top plate's kick (design review R4) takes the top switch's G - TOP to 1.04-1.06 x VDD; four recorded attempts in the design notes; every MOS within the kit's rated 1.65 V (front_end_rated, 1.553 V at ff) |
-| sampler_forward_bias | <= 0.3 | V | 0.1868 | 0.176 | 0.1853 | met |
-| front_end_rated | <= 1.65 | V | 1.479 | 1.393 | 1.553 | met |
-| sampler_step_tracking | <= 0.49 | mV | 0.0007 | 0.4131 | 0.1289 | met |
+| sampler_stress | <= 1 | x VDD | 1.062 | 1.067 | 1.06 | pending: not met: 1.0625 x VDD at tt, 1.067 at ss, 1.059 at ff (samp_stress); with VIN at -0.05 or 1.05 V a switch whose gate sits at a rail sees VDD + 0.05 V, and the held top plate's kick (design review R4) takes the top switch's G - TOP to 1.04-1.06 x VDD; four recorded attempts in the design notes; every MOS within the kit's rated 1.65 V (front_end_rated, 1.553 V at ff) |
+| sampler_forward_bias | <= 0.3 | V | 0.1871 | 0.1761 | 0.1854 | met |
+| front_end_rated | <= 1.65 | V | 1.475 | 1.393 | 1.553 | met |
+| sampler_step_tracking | <= 0.49 | mV | 0.0007 | 0.4566 | 0.129 | met |
 | sampler_measured | >= 1 |  | 1 | 1 | 1 | met |
-| top_plates_open_first | >= 0.1 | ns | 0.9763 | 1.195 | 0.7243 | met |
-| off_after_top_gates | >= 0.05 | ns | 0.6257 | 0.9762 | 0.5794 | met |
-| act_after_off | >= 0.2 | ns | 1.559 | 2.307 | 1.271 | met |
-| act_after_samplers | >= 0.2 | ns | 0.5949 | 0.774 | 0.5545 | met |
-| break_before_make | >= 0.3 | ns | 1.327 | 3.051 | 0.8068 | met |
-| top_boosted_before_trk | >= 0.1 | ns | 0.5961 | 1.614 | 0.3846 | met |
+| top_plates_open_first | >= 0.1 | ns | 0.9767 | 1.266 | 0.7246 | met |
+| off_after_top_gates | >= 0.05 | ns | 0.6257 | 0.9774 | 0.5798 | met |
+| act_after_off | >= 0.2 | ns | 1.558 | 2.307 | 1.271 | met |
+| act_after_samplers | >= 0.2 | ns | 0.5947 | 0.7741 | 0.5545 | met |
+| break_before_make | >= 0.3 | ns | 1.327 | 3.048 | 0.8075 | met |
+| top_boosted_before_trk | >= 0.1 | ns | 0.5953 | 1.609 | 0.3845 | met |
 | fe_margin_measured | >= 1 |  | 1 | 1 | 1 | met |
-| bank_tracking | <= 1 | mV | 0.0003392 | 0.1123 | 0.07379 | met |
-| bank_residue | <= 10 | mV | 0.031 | 1.129 | 0.2284 | met |
-| bank_unselected_still | <= 10 | mV | 0.0003591 | 0.02189 | 0.01954 | met |
+| bank_tracking | <= 1 | mV | 0.0003392 | 0.1431 | 0.07379 | met |
+| bank_residue | <= 10 | mV | 0.0361 | 1.437 | 0.2288 | met |
+| bank_unselected_still | <= 10 | mV | 0.0003909 | 0.02449 | 0.01954 | met |
 | bank_measured | >= 1 |  | 1 | 1 | 1 | met |
 | top_plate_leakage | <= 18 | nA | 0.05471 | 0.0002578 | 15.29 | met |
 | top_leak_measured | >= 1 |  | 1 | 1 | 1 | met |
-| kickback_window | <= 0.15 | mV | 0.06168 | 0.07839 | 0.08623 | met |
-| kickback_takeover | <= 0.15 | mV | 0.05211 | 0.04485 | 0.07078 | met |
+| kickback_window | <= 0.15 | mV | 0.04848 | 0.05337 | 0.04509 | met |
+| kickback_takeover | <= 0.15 | mV | 0.04851 | 0.05017 | 0.02148 | met |
 | kick_measured | >= 1 |  | 1 | 1 | 1 | met |
 | drv_vcm_from_gnd | <= 4 | ns | 0.2603 | 1.27 | 0.1644 | met |
 | drv_vcm_from_vref | <= 4 | ns | 0.357 | 2.477 | 0.2091 | met |
 | drv_vref_settle | <= 2.3 | ns | 0.7404 | 0.9194 | 0.5692 | met |
 | drv_gnd_settle | <= 2.3 | ns | 0.9944 | 1.233 | 0.9302 | met |
 | drv_measured | >= 1 |  | 1 | 1 | 1 | met |
-| trim_step | <= 0.4 | mV | 0.2856 | 0.2856 | 0.2856 | met |
-| trim_range_negative | >= 12 | mV | 17.36 | 17.38 | 17.35 | met |
-| trim_range_positive | >= 12 | mV | 17.37 | 17.39 | 17.34 | met |
+| trim_step | <= 0.4 | mV | 0.2799 | 0.285 | 0.2766 | met |
+| trim_range_negative | >= 12 | mV | 16.17 | 16.42 | 15.9 | met |
+| trim_range_positive | >= 12 | mV | 16.18 | 16.43 | 15.89 | met |
 | trim_monotonic | >= 1 |  | 1 | 1 | 1 | met |
 | trim_measured | >= 1 |  | 1 | 1 | 1 | met |
-| trim_linear | <= 0.5 | steps | 0.04833 | 0.05052 | 0.05658 | met |
-| trim_move | <= 1.5 | ns | 0.4902 | 0.9179 | 0.6158 | met |
-| trim_return | <= 5 | ns | 0.8384 | 1.286 | 0.7331 | met |
+| trim_linear | <= 0.5 | steps | 0.127 | 0.1408 | 0.148 | met |
+| trim_move | <= 1.5 | ns | 0.9973 | 1.238 | 1.104 | met |
+| trim_return | <= 5 | ns | 1.537 | 2.306 | 1.396 | met |
 | trim_settled | >= 1 |  | 1 | 1 | 1 | met |
-| trim_loop_settled | <= 0.1 | steps | 0.001292 | 0.0009101 | 0.001931 | met (local runs of 6f61cba) |
-| trim_loop_margin | >= 0 | ns | 5.021 | 6.871 | 4.164 | met (local runs of 6f61cba) |
-| trim_search_8mv | <= 1 | steps | 0.5312 | 0.7812 | 0.8438 | met (local runs of 6f61cba) |
-| trim_search_8mv_unsaturated | <= 0 |  | 0 | 0 | 0 | met (local runs of 6f61cba) |
-| trim_loop_measured | >= 1 |  | 1 | 1 | 1 | met (local runs of 6f61cba) |
+| trim_loop_settled | <= 0.1 | steps | 0.001228 | 0.001742 | 0.001977 | met |
+| trim_loop_margin | >= 0 | ns | 4.462 | 6.094 | 3.578 | met |
+| trim_search_8mv | <= 1 | steps | 0.7188 | 0.6562 | 0.5938 | met |
+| trim_search_8mv_unsaturated | <= 0 |  | 0 | 0 | 0 | met |
+| trim_loop_measured | >= 1 |  | 1 | 1 | 1 | met |
 | comparator_half_lsb_delay | <= 2 | ns | 0.8806 | 1.779 | 0.5822 | met |
 | comparator_delay_measured | >= 1 |  | 1 | 1 | 1 | met |
 | comparator_decisions | >= 1 |  | 1 | 1 | 1 | met |
@@ -191,23 +189,32 @@ includes ngspice's retries at the failing point, so its s per ns reads high. cal
 CAL_DONE) gives the calibration's cost, adc_step (CAL_SKIP) the conversions'.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: the same CI run (bash .ci/run of commit 2f71dca, eight runs at once on 8 cores). Transient analysis time from each run's ngspice log, one thread a run.
+Run: bash .ci/run on a fresh clone of commit 875eafe with an empty HOME, 2026-12-25 (88 min 20 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN, 68 of 83 spec items; signoff/cdac_array.toml: SIGNOFF PASS). Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_convert | ff_1p32V_125C | 2562 (stopped) | 87.6 | 2.05 | 322,364 | 37,263 |
-| adc_convert | ss_1p08V_m40C | 5400 | 84.6 | 0.94 | 319,421 | 78,035 |
-| adc_convert | tt_1p20V_27C | 5400 | 87.4 | 0.97 | 330,136 | 78,248 |
-| adc_step | ff_1p32V_125C | 760 | 10.1 | 0.79 | 36,568 | 11,031 |
-| adc_step | ss_1p08V_m40C | 760 | 11.7 | 0.92 | 42,468 | 10,997 |
-| adc_step | tt_1p20V_27C | 760 | 10.6 | 0.84 | 37,967 | 11,015 |
-| adc_fast | tt_1p20V_27C | 1883 (stopped) | 62.1 | 1.98 | 238,976 | 19,748 |
-| adc_decide | ff_1p32V_125C | 1150 | 15.8 | 0.82 | 58,012 | 16,678 |
-| adc_decide | ss_1p08V_m40C | 1150 | 17.4 | 0.91 | 65,761 | 16,625 |
-| adc_decide | tt_1p20V_27C | 1150 | 16.2 | 0.84 | 61,209 | 16,667 |
-| adc_mode | ff_1p32V_125C | 460 | 5.6 | 0.74 | 22,001 | 6,695 |
-| adc_mode | ss_1p08V_m40C | 460 | 6.4 | 0.84 | 25,123 | 6,684 |
-| adc_mode | tt_1p20V_27C | 460 | 5.9 | 0.76 | 23,098 | 6,695 |
+| adc_convert | ff_1p32V_125C | 2888 (stopped) | 95.3 | 1.98 | 362,468 | 41,981 |
+| adc_convert | ss_1p08V_m40C | 4840 | 74.6 | 0.93 | 285,687 | 69,968 |
+| adc_convert | tt_1p20V_27C | 4413 | 70.5 | 0.96 | 269,121 | 63,994 |
+| cal_mismatch | ff_1p32V_125C_sample_1 | 812 | 14.3 | 1.06 | 56,188 | 11,982 |
+| cal_mismatch | ff_1p32V_125C_sample_2 | 769 | 14.0 | 1.10 | 53,873 | 11,349 |
+| cal_mismatch | ff_1p32V_125C_sample_3 | 836 | 15.5 | 1.11 | 59,234 | 12,342 |
+| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 | 39.5 | 1.84 | 150,458 | 18,726 |
+| cal_mismatch | ss_1p08V_m40C_sample_2 | 1359 | 20.6 | 0.91 | 79,094 | 19,789 |
+| cal_mismatch | ss_1p08V_m40C_sample_3 | 1494 | 22.1 | 0.89 | 86,385 | 21,741 |
+| cal_mismatch | tt_1p20V_27C_sample_1 | 991 | 17.2 | 1.04 | 65,042 | 14,526 |
+| cal_mismatch | tt_1p20V_27C_sample_2 | 956 | 16.8 | 1.05 | 63,074 | 14,015 |
+| cal_mismatch | tt_1p20V_27C_sample_3 | 1020 | 17.5 | 1.03 | 66,602 | 14,980 |
+| adc_step | ff_1p32V_125C | 760 | 10.0 | 0.79 | 36,789 | 11,040 |
+| adc_step | ss_1p08V_m40C | 760 | 11.7 | 0.92 | 42,963 | 11,003 |
+| adc_step | tt_1p20V_27C | 760 | 10.3 | 0.81 | 38,225 | 11,029 |
+| adc_fast | tt_1p20V_27C | 2713 | 52.6 | 1.16 | 205,684 | 39,888 |
+| adc_decide | ff_1p32V_125C | 1150 | 18.3 | 0.96 | 72,253 | 23,233 |
+| adc_decide | ss_1p08V_m40C | 1150 | 21.8 | 1.14 | 83,688 | 23,207 |
+| adc_decide | tt_1p20V_27C | 1150 | 21.2 | 1.10 | 80,522 | 23,226 |
+| adc_mode | ff_1p32V_125C | 460 | 6.1 | 0.79 | 22,188 | 6,705 |
+| adc_mode | ss_1p08V_m40C | 460 | 7.1 | 0.92 | 25,647 | 6,689 |
+| adc_mode | tt_1p20V_27C | 460 | 6.6 | 0.86 | 23,515 | 6,704 |
 
 MOS count of each block of the top level (from adc_step's netlist):
 
