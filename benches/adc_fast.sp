@@ -4,7 +4,7 @@ adc_fast: whole Leotrim ADC at 20 MS/s (stretch): reset, calibration, 32 convers
 * VDD 1 ohm. The sine runs from t = 0; conversions are counted from the first DRDY after CAL_DONE (design
 * review DR4). benches/adc_convert_post.py adc_fast prints code_err_lsb, power_uw, the 32 codes, the calibration
 * codes and CAL_ERR, the shortest ACK-to-comparison time (design review DR3) and the conversions counted.
-* The stop (3.0 us) leaves the slowest corner's calibration and the 32 conversions margin (adc_fast runs at
+* The run ends by count (run_stop.sp); tstop (3.0 us) bounds it, leaving calibration and the 32 conversions margin (adc_fast runs at
 * typical only); the post script fails if fewer than 32 conversions completed.
 .include $ROOT/ip/leotrim_adc.sp
 .include $ROOT/benches/run_stop.sp

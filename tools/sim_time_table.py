@@ -39,6 +39,9 @@ def stop_ns(deck: str) -> float:
 
 def row(log: Path) -> list[str]:
     text = log.read_text(errors="replace")
+    err = log.with_suffix(".err")                  # cal_mismatch writes ngspice's stderr apart
+    if err.exists():
+        text += "\n" + err.read_text(errors="replace")
     deck = log.with_suffix(".sp").read_text(errors="replace")
     got = {}
     for key, name in (("Transient analysis time", "s"), ("Transient iterations", "it"),
@@ -47,6 +50,12 @@ def row(log: Path) -> list[str]:
         if not m:
             raise SystemExit(f"{log}: '{key}' not in the log (the run did not finish)")
         got[name] = float(m.group(1))
+    total = re.search(r"^Total elapsed time \(seconds\)\s*=\s*([0-9.]+)", text, re.M)
+    if not total:
+        raise SystemExit(f"{log}: 'Total elapsed time' not in the log")
+    # a run that ngspice aborted counts its transient's time twice (its analysis time then exceeds
+    # the whole run's elapsed time): the elapsed time is taken there
+    got["s"] = min(got["s"], float(total.group(1)))
     ns = stop_ns(deck)
     stopped = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", text)
     ended = re.search(r"^run_end_ns\s*=\s*([0-9.eE+-]+)", text, re.M)

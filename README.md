@@ -189,17 +189,17 @@ includes ngspice's retries at the failing point, so its s per ns reads high. cal
 CAL_DONE) gives the calibration's cost, adc_step (CAL_SKIP) the conversions'.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: bash .ci/run on a fresh clone of commit 875eafe with an empty HOME, 2026-12-25 (88 min 20 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN, 68 of 83 spec items; signoff/cdac_array.toml: SIGNOFF PASS). Transient analysis time from each run's ngspice log, one thread a run.
+Run: bash .ci/run on a fresh clone of commit 875eafe with an empty HOME, 2026-12-25 (88 min 20 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN, 68 of 83 spec items; signoff/cdac_array.toml: SIGNOFF PASS); runs that ngspice stopped take the log's total elapsed time. Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_convert | ff_1p32V_125C | 2888 (stopped) | 95.3 | 1.98 | 362,468 | 41,981 |
+| adc_convert | ff_1p32V_125C | 2888 (stopped) | 47.7 | 0.99 | 362,468 | 41,981 |
 | adc_convert | ss_1p08V_m40C | 4840 | 74.6 | 0.93 | 285,687 | 69,968 |
 | adc_convert | tt_1p20V_27C | 4413 | 70.5 | 0.96 | 269,121 | 63,994 |
 | cal_mismatch | ff_1p32V_125C_sample_1 | 812 | 14.3 | 1.06 | 56,188 | 11,982 |
 | cal_mismatch | ff_1p32V_125C_sample_2 | 769 | 14.0 | 1.10 | 53,873 | 11,349 |
 | cal_mismatch | ff_1p32V_125C_sample_3 | 836 | 15.5 | 1.11 | 59,234 | 12,342 |
-| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 | 39.5 | 1.84 | 150,458 | 18,726 |
+| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 (stopped) | 19.8 | 0.92 | 150,458 | 18,726 |
 | cal_mismatch | ss_1p08V_m40C_sample_2 | 1359 | 20.6 | 0.91 | 79,094 | 19,789 |
 | cal_mismatch | ss_1p08V_m40C_sample_3 | 1494 | 22.1 | 0.89 | 86,385 | 21,741 |
 | cal_mismatch | tt_1p20V_27C_sample_1 | 991 | 17.2 | 1.04 | 65,042 | 14,526 |

@@ -292,6 +292,14 @@ signoff/pending. The sections after the first were written by the block's design
   netlist before the trim was drawn, 0.07 ns) did not recur: ff sample 2 ended on trim 80 with every bank
   within 1 step. adc_step, adc_decide (0.05 ns) and adc_mode ran through at three corners (track_err
   0.0014 / 0.0192 / 0.0001 LSB, conv 48.67 / 74.45 / 38.24 ns; no wrong decision; no mode fault).
+- **The simulation-time table overstated runs that ngspice stopped.** What failed: the table from the CI
+  run of 875eafe gave adc_convert at ff (stopped at 2.888 us) 95.3 minutes of analysis, more than the
+  whole CI run (88 min 20 s); its log's total elapsed time is 2,864 s (47.7 minutes, run.sp written at
+  09:23:50, the log closed at 10:11:35), so ngspice counts an aborted transient's time twice. And
+  cal_mismatch's stopped run (ss sample 1) read as ended by count, because its 'timestep too small' line is
+  in cal_mismatch.err, not the log. Fix (tools/sim_time_table.py): a run's time is at most the log's total
+  elapsed time, and cal_mismatch's .err is read with its log; the README's table was written again from
+  the same CI run's logs.
 
 ## CDAC, drivers, banks, sampler and top switch
 Each entry: what failed, its cause, its fix, and the run that showed it (bench, corner).
