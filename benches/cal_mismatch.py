@@ -49,6 +49,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "ip"))
 import cal_mismatch_post as post  # noqa: E402
+import cal_order_post as order  # noqa: E402
 import gen_cdac_array as sch  # noqa: E402
 
 TOP = "leotrim_adc"
@@ -118,6 +119,10 @@ def _instance_of(lines: list[str], i: int) -> str:
     return pos[-1].lower()
 
 
+# the front end's order in calibration (benches/cal_order_post.py): gates, controls, plates, trim lines
+ORDER = " ".join(order.save_list())
+
+
 def deck(header: str, netlist: str, caps: list[str], vref: str) -> str:
     chunks = [caps[i:i + 40] for i in range(0, len(caps), 40)]
     reads = "\n".join("foreach d " + " ".join(c) + "\n  let cv = @$d[capacitance]\n  echo \"CAP $d $&cv\"\nend"
@@ -156,7 +161,7 @@ XSTOP cal_done run_done cal_stop
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(cal_done) v(cal_err) v(xadc.clkc) v(run_done)
+save v(cal_err) v(run_done) {ORDER}
 stop when v(run_done) > 0.5
 * largest step 0.07 ns: with 0.1 ns the comparator's regeneration is integrated too coarsely to trust a
 * close decision, and a step across CLKC's edge can leave Newton diverged (design notes)
@@ -165,6 +170,7 @@ tran 0.5n {TSTOP:g} 0 0.07n uic
 let run_end_ns = time[length(time)-1]*1e9
 echo "run_end_ns = $&run_end_ns"
 wrdata cal_wave.txt v(cal_done) v(cal_err) v(xadc.clkc)
+wrdata cal_order.txt {ORDER}
 {reads}
 echo CAPS_DONE
 rusage all
@@ -239,6 +245,12 @@ def main() -> None:
     counts = {sch.port(g.name, s): g.count for g in sch.groups() for s in "PN"}
     post.evaluate(full, log_text, (run / "cal_wave.txt").read_text(), vref, COPY,
                   aliases=aliases, counts=counts, vdd=float(vdd))
+    if not (run / "cal_order.txt").exists():
+        raise post.BenchError("cal_order.txt not written")
+    try:
+        order.evaluate((run / "cal_order.txt").read_text(), float(vdd))
+    except order.OrderError as e:
+        raise post.BenchError(f"calibration order: {e}") from e
 
 
 if __name__ == "__main__":

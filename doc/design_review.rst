@@ -35,8 +35,9 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        ``dr1_offset_8mv``); trim_loop on the drawn trim met at three corners: the 8 mV searches end
        0.72 / 0.66 / 0.59 step from the cancelling code, unsaturated, the trim settled within 0.0012 /
        0.0017 / 0.0020 step 4.46 / 6.09 / 3.58 ns before the next CLKC (development runs); at the
-       crossing corners the offset's sigma reaches 3.92 mV at ff 1.08 V 125 C, over the 3.7 mV that the
-       trim's range covers at 4.5 sigma (doc/crossings.md; pending ``crossing_comp_offset_*``)
+       crossing corners the offset's sigma reaches 3.92 mV at ff 1.08 V 125 C, over the 3.5 mV that the
+       drawn trim's range (15.89 mV) covers at 4.5 sigma (doc/crossings.md, run on the drawn trim;
+       pending ``crossing_comp_offset_*``)
    * - DR2
      - Search rule biases every bank upward; a perfect array ends on 101
      - serious
@@ -162,9 +163,13 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - serious
      - TRK's fall, ACT, POST and the trim's move wait for a replica sense of both top switches' gates
        (track_ctl, top_switch OFF)
-     - fe_margin at three corners
+     - fe_margin at three corners (conversion); cal_mismatch in every calibration step of its nine
+       runs (rows cal_order_*: the first move of a plate or trim line after the top gates fall below
+       VCM + 0.2 V, TRK low throughout)
      - Met at three corners: top plates open first by 0.72 / 0.98 / 1.20 ns (ff / tt / ss), OFF after
-       the top gates by 0.58 ns or more (fe_margin, local runs)
+       the top gates by 0.58 ns or more (fe_margin, local runs); in calibration the first move comes
+       0.78 ns or more after the top gates (eight of nine cal_mismatch runs, development runs; ss
+       sample 1 stops before CAL_DONE, pending ``leotrim:spec:cal_order_*``)
    * - R6
      - The capacitive trim on the integrating nodes follows I/gm: 3.6 times over the corners
      - serious

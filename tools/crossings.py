@@ -9,11 +9,13 @@ with wcs). For each block bench and corner it runs
     signoff sim CONFIG BENCH --corner C --samples N --out build/crossings/BENCH/C
 two at a time (one ngspice thread each), keeps signoff's printed figures and row lines in
 build/crossings/BENCH/C/sim.out, and gathers every row's figure, limit and met or missed into
-build/crossings/results.md. N is 0 (nominal only) except where the plan names mismatch samples.
-Exits 1 when a row is missed or a run gives no row (a run that can't run fails).
+build/crossings/results.md, misses as printed. N is 0 (nominal only) except where the plan names
+mismatch samples. The rows are judged by signoff sim alone; this script only runs it and records what
+it printed. Exits 1 when a run printed no row (a run that can't run fails), not when a row is missed:
+each miss is listed in signoff/pending.
 
 Usage:
-    python3 tools/crossings.py              run the plan, then gather
+    python3 tools/crossings.py [--jobs N]   run the plan (N simulations at a time, default 2), then gather
     python3 tools/crossings.py --gather     gather the runs already in build/crossings
     python3 tools/crossings.py --doc RUN    gather, and write the tables into doc/crossings.md
                                             between its CROSSINGS markers, naming RUN
@@ -81,7 +83,7 @@ def run(bench: str, config: str, corner: str, samples: int) -> None:
 
 def gather() -> tuple[list[tuple], int]:
     """Every row line of every run: (block, bench, corner, row, figure, limit, status, samples)."""
-    rows, bad = [], 0
+    rows, bad = [], 0   # bad: runs that printed no row
     for block, bench, _, samp, _ in PLAN:
         for corner in CORNERS:
             f = OUT / bench / corner / "sim.out"
@@ -99,7 +101,6 @@ def gather() -> tuple[list[tuple], int]:
                 lm = LIMIT.match(rest)
                 fig, lim, where = (lm.group(1), lm.group(2), lm.group(4) or "") if lm else (rest, "", "")
                 met = status.startswith("met")
-                bad += 0 if met else 1
                 rows.append((block, bench, corner, name, fig, lim,
                              "met" if met else ("missed" if status.startswith("missed") else status),
                              where))
@@ -125,10 +126,12 @@ def tables(rows: list[tuple]) -> list[str]:
 
 def main() -> int:
     args = sys.argv[1:]
-    if not args:
+    if not args or args[0] == "--jobs":
+        width = int(args[1]) if args else JOBS
+        args = []
         jobs = [(bench, config, c, samp.get(c, 0)) for _, bench, config, samp, _ in PLAN for c in CORNERS]
         jobs.sort(key=lambda j: -(j[3] + 1) * EST.get(j[0], 60))   # the longest first
-        with ThreadPoolExecutor(JOBS) as pool:
+        with ThreadPoolExecutor(width) as pool:
             list(pool.map(lambda j: run(*j), jobs))
     rows, bad = gather()
     text = tables(rows)
@@ -142,7 +145,9 @@ def main() -> int:
     for r in rows:
         if r[6] != "met":
             print(f"{r[1]} {r[2]} {r[3]}: {r[4]} {r[5]} {r[6]}")
-    print(f"crossings: {len(rows) - bad} rows met, {bad} missed or not run; build/crossings/results.md")
+    missed = sum(r[6] == "missed" for r in rows)
+    print(f"crossings: {len(rows)} row lines, {missed} printed as missed, {bad} runs with no row; "
+          "build/crossings/results.md")
     return 1 if bad else 0
 
 

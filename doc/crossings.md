@@ -62,18 +62,27 @@ Every miss is in signoff/pending (keys crossing_*) and in the design notes (sect
 nothing was mended for these runs.
 
 - comp_offset: the offset sigma at zero trim is 3.92 mV at ff_1p08V_125C and 3.75 mV at
-  ff_1p32V_125C_wcs over 30 samples, against the 3.7 mV that the trim's range (17.35 mV, comp_trim)
-  covers at 4.5 sigma (design review DR1); 3.27 and 3.29 mV at the ss crossings. The sign-off row
-  holds it at typical only (3.42 mV in the CI run of 2f71dca).
+  ff_1p32V_125C_wcs over 30 samples, against 3.5 mV: the drawn trim's range (15.89 to 16.43 mV at the
+  crossings, comp_trim) covers 4.05 and 4.37 sigma there, not 4.5 (design review DR1); 3.27 and 3.29 mV
+  at the ss crossings. The row was tightened from 3.7 to 3.5 mV when the trim was drawn (its range fell
+  from 16.8 to 15.89 mV); comp_offset was run again at the four crossings with the new limit. The
+  sign-off row holds it at typical only (3.42 mV in the CI run of 875eafe).
+- comp_trim: trim_move is 1.609 ns at ss_1p32V_m40C (codes 95 and 33; up to 1.626 ns over its five
+  mismatch samples) against 1.5 ns; 1.19 to 1.41 ns at the other crossings.
 - samp_stress: front_end_rated is 1.6513 V at ss_1p32V_m40C against the kit's 1.65 V: the drain to
   source of the upper NMOS of track_ctl's nand2 (OFFB), whose inner stack node falls to -0.331 V while
   OFFB is at 1.320 V (48.41 ns, as tracking begins); the nand3 of ACT has its inner node at -0.316 V.
-- samp_stress: sampler_stress misses at every crossing (1.056 to 1.095 x VDD), as at the sign-off
+- samp_stress: sampler_stress misses at every crossing (1.056 to 1.090 x VDD), as at the sign-off
   corners (signoff/pending, sampler_stress): the bootstrap's xm9 gate to drain at ss, the top switch's
   gate to top plate at ff (the held top plate's kick, design review R4).
+- cdac_ratio: needed_code_high_mismatch is 6.27 (sample 1, the p half's MSB) against 6 at every
+  crossing, two of the 30 samples above 6: the MSB's needed code has a sigma of about 0.85 codes over
+  the samples, since each upper capacitor is matched to all those below it with their banks and an
+  error of the lowest group doubles at each of the five. The draws changed when the trim's units were
+  added to the array (the largest was 5.555 before).
 
 <!-- CROSSINGS BEGIN (tools/crossings.py) -->
-Run: development run of make crossings on the files of commit 777d17b, 2026-12-25 (46 minutes, two simulations at once on the shared 8 cores; 36 signoff sim runs, with the mismatch samples named above).
+Run: make crossings (tools/crossings.py --jobs 5), development run on the files of commit 26ef17d (the offset trim drawn in the array), 2026-12-25; comp_offset run again at the four crossings after its row was tightened to 3.5 mV.
 
 ### Comparator (comp_delay)
 
@@ -112,13 +121,13 @@ The comparator's offset at zero trim over 30 fixed-seed mismatch samples at each
 
 | block | bench | crossing | row | figure | limit | result |
 |---|---|---|---|---|---|---|
-| Comparator offset | comp_offset | ss_1p32V_m40C | comparator_offset_sigma | 3.27082 mV (sigma of 30 samples) | at most 3.7 | met |
+| Comparator offset | comp_offset | ss_1p32V_m40C | comparator_offset_sigma | 3.27082 mV (sigma of 30 samples) | at most 3.5 | met |
 | Comparator offset | comp_offset | ss_1p32V_m40C | comparator_offset_measured | 1 | at least 1 | met |
-| Comparator offset | comp_offset | ff_1p08V_125C | comparator_offset_sigma | 3.921775 mV (sigma of 30 samples) | at most 3.7 | missed |
+| Comparator offset | comp_offset | ff_1p08V_125C | comparator_offset_sigma | 3.921775 mV (sigma of 30 samples) | at most 3.5 | missed |
 | Comparator offset | comp_offset | ff_1p08V_125C | comparator_offset_measured | 1 | at least 1 | met |
-| Comparator offset | comp_offset | ss_1p08V_m40C_bcs | comparator_offset_sigma | 3.291342 mV (sigma of 30 samples) | at most 3.7 | met |
+| Comparator offset | comp_offset | ss_1p08V_m40C_bcs | comparator_offset_sigma | 3.291342 mV (sigma of 30 samples) | at most 3.5 | met |
 | Comparator offset | comp_offset | ss_1p08V_m40C_bcs | comparator_offset_measured | 1 | at least 1 | met |
-| Comparator offset | comp_offset | ff_1p32V_125C_wcs | comparator_offset_sigma | 3.751755 mV (sigma of 30 samples) | at most 3.7 | missed |
+| Comparator offset | comp_offset | ff_1p32V_125C_wcs | comparator_offset_sigma | 3.751755 mV (sigma of 30 samples) | at most 3.5 | missed |
 | Comparator offset | comp_offset | ff_1p32V_125C_wcs | comparator_offset_measured | 1 | at least 1 | met |
 
 ### Offset trim (comp_trim)
@@ -127,45 +136,45 @@ The offset trim's step, range, linearity and settling on the top plates (comp_tr
 
 | block | bench | crossing | row | figure | limit | result |
 |---|---|---|---|---|---|---|
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_step | 0.285625 mV | at most 0.4 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_negative | 17.3803 mV | at least 12 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_positive | 17.3894 mV | at least 12 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_step | 0.292135 mV | at most 0.4 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_negative | 16.4203 mV | at least 12 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_positive | 16.4335 mV | at least 12 | met |
 | Offset trim | comp_trim | ss_1p32V_m40C | trim_monotonic | 1 | at least 1 | met |
 | Offset trim | comp_trim | ss_1p32V_m40C | trim_measured | 1 | at least 1 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_linear | 0.0505367 steps | at most 0.5 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_move | 0.874149 ns | at most 1.5 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_return | 0.774351 ns | at most 5 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_linear | 0.138742 steps | at most 0.5 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_move | 1.6094 ns | at most 1.5 | missed |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_return | 1.36792 ns | at most 5 | met |
 | Offset trim | comp_trim | ss_1p32V_m40C | trim_settled | 1 | at least 1 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_step_mismatch | 0.299608 mV (sample 2; 5 values from 0.29744 to 0.29961) | at most 0.4 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_step_mismatch | 0.302552 mV (sample 3; 5 values from 0.28407 to 0.30255) | at most 0.4 | met |
 | Offset trim | comp_trim | ss_1p32V_m40C | trim_monotonic_mismatch | 1 (sample 1; 5 values from 1 to 1) | at least 1 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_negative_mismatch | 17.3476 mV (sample 4; 5 values from 17.348 to 17.413) | at least 12 | met |
-| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_positive_mismatch | 17.3782 mV (sample 4; 5 values from 17.378 to 17.43) | at least 12 | met |
-| Offset trim | comp_trim | ff_1p08V_125C | trim_step | 0.285625 mV | at most 0.4 | met |
-| Offset trim | comp_trim | ff_1p08V_125C | trim_range_negative | 17.3533 mV | at least 12 | met |
-| Offset trim | comp_trim | ff_1p08V_125C | trim_range_positive | 17.3442 mV | at least 12 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_negative_mismatch | 16.4059 mV (sample 4; 5 values from 16.406 to 16.474) | at least 12 | met |
+| Offset trim | comp_trim | ss_1p32V_m40C | trim_range_positive_mismatch | 16.3388 mV (sample 2; 5 values from 16.339 to 16.476) | at least 12 | met |
+| Offset trim | comp_trim | ff_1p08V_125C | trim_step | 0.276892 mV | at most 0.4 | met |
+| Offset trim | comp_trim | ff_1p08V_125C | trim_range_negative | 15.9045 mV | at least 12 | met |
+| Offset trim | comp_trim | ff_1p08V_125C | trim_range_positive | 15.8907 mV | at least 12 | met |
 | Offset trim | comp_trim | ff_1p08V_125C | trim_monotonic | 1 | at least 1 | met |
 | Offset trim | comp_trim | ff_1p08V_125C | trim_measured | 1 | at least 1 | met |
-| Offset trim | comp_trim | ff_1p08V_125C | trim_linear | 0.0478979 steps | at most 0.5 | met |
-| Offset trim | comp_trim | ff_1p08V_125C | trim_move | 0.770901 ns | at most 1.5 | met |
-| Offset trim | comp_trim | ff_1p08V_125C | trim_return | 0.978482 ns | at most 5 | met |
+| Offset trim | comp_trim | ff_1p08V_125C | trim_linear | 0.163358 steps | at most 0.5 | met |
+| Offset trim | comp_trim | ff_1p08V_125C | trim_move | 1.41318 ns | at most 1.5 | met |
+| Offset trim | comp_trim | ff_1p08V_125C | trim_return | 1.87484 ns | at most 5 | met |
 | Offset trim | comp_trim | ff_1p08V_125C | trim_settled | 1 | at least 1 | met |
-| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_step | 0.285625 mV | at most 0.4 | met |
-| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_range_negative | 17.3614 mV | at least 12 | met |
-| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_range_positive | 17.3726 mV | at least 12 | met |
+| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_step | 0.291233 mV | at most 0.4 | met |
+| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_range_negative | 15.9166 mV | at least 12 | met |
+| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_range_positive | 15.9303 mV | at least 12 | met |
 | Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_monotonic | 1 | at least 1 | met |
 | Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_measured | 1 | at least 1 | met |
-| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_linear | 0.0478807 steps | at most 0.5 | met |
-| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_move | 0.798209 ns | at most 1.5 | met |
-| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_return | 1.1226 ns | at most 5 | met |
+| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_linear | 0.163011 steps | at most 0.5 | met |
+| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_move | 1.22208 ns | at most 1.5 | met |
+| Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_return | 2.16752 ns | at most 5 | met |
 | Offset trim | comp_trim | ss_1p08V_m40C_bcs | trim_settled | 1 | at least 1 | met |
-| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_step | 0.285625 mV | at most 0.4 | met |
-| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_range_negative | 17.3726 mV | at least 12 | met |
-| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_range_positive | 17.3614 mV | at least 12 | met |
+| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_step | 0.283793 mV | at most 0.4 | met |
+| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_range_negative | 16.4161 mV | at least 12 | met |
+| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_range_positive | 16.4028 mV | at least 12 | met |
 | Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_monotonic | 1 | at least 1 | met |
 | Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_measured | 1 | at least 1 | met |
-| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_linear | 0.0488945 steps | at most 0.5 | met |
-| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_move | 0.710773 ns | at most 1.5 | met |
-| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_return | 0.837092 ns | at most 5 | met |
+| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_linear | 0.15627 steps | at most 0.5 | met |
+| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_move | 1.19372 ns | at most 1.5 | met |
+| Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_return | 1.48485 ns | at most 5 | met |
 | Offset trim | comp_trim | ff_1p32V_125C_wcs | trim_settled | 1 | at least 1 | met |
 
 ### Sampler and bootstrap (samp_stress)
@@ -174,24 +183,24 @@ Device stress, junction bias and step tracking of the samplers, bootstraps and t
 
 | block | bench | crossing | row | figure | limit | result |
 |---|---|---|---|---|---|---|
-| Sampler and bootstrap | samp_stress | ss_1p32V_m40C | sampler_stress | 1.0557 x VDD | at most 1 | missed |
-| Sampler and bootstrap | samp_stress | ss_1p32V_m40C | sampler_forward_bias | 0.1913 V | at most 0.3 | met |
+| Sampler and bootstrap | samp_stress | ss_1p32V_m40C | sampler_stress | 1.0558 x VDD | at most 1 | missed |
+| Sampler and bootstrap | samp_stress | ss_1p32V_m40C | sampler_forward_bias | 0.1916 V | at most 0.3 | met |
 | Sampler and bootstrap | samp_stress | ss_1p32V_m40C | front_end_rated | 1.6513 V | at most 1.65 | missed |
 | Sampler and bootstrap | samp_stress | ss_1p32V_m40C | sampler_step_tracking | 0.0001 mV | at most 0.49 | met |
 | Sampler and bootstrap | samp_stress | ss_1p32V_m40C | sampler_measured | 1 | at least 1 | met |
-| Sampler and bootstrap | samp_stress | ff_1p08V_125C | sampler_stress | 1.0953 x VDD | at most 1 | missed |
-| Sampler and bootstrap | samp_stress | ff_1p08V_125C | sampler_forward_bias | 0.164 V | at most 0.3 | met |
-| Sampler and bootstrap | samp_stress | ff_1p08V_125C | front_end_rated | 1.2886 V | at most 1.65 | met |
+| Sampler and bootstrap | samp_stress | ff_1p08V_125C | sampler_stress | 1.0899 x VDD | at most 1 | missed |
+| Sampler and bootstrap | samp_stress | ff_1p08V_125C | sampler_forward_bias | 0.1641 V | at most 0.3 | met |
+| Sampler and bootstrap | samp_stress | ff_1p08V_125C | front_end_rated | 1.2878 V | at most 1.65 | met |
 | Sampler and bootstrap | samp_stress | ff_1p08V_125C | sampler_step_tracking | 0.1495 mV | at most 0.49 | met |
 | Sampler and bootstrap | samp_stress | ff_1p08V_125C | sampler_measured | 1 | at least 1 | met |
-| Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_stress | 1.0705 x VDD | at most 1 | missed |
-| Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_forward_bias | 0.1973 V | at most 0.3 | met |
+| Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_stress | 1.0706 x VDD | at most 1 | missed |
+| Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_forward_bias | 0.1975 V | at most 0.3 | met |
 | Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | front_end_rated | 1.3943 V | at most 1.65 | met |
-| Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_step_tracking | 0.2063 mV | at most 0.49 | met |
+| Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_step_tracking | 0.2327 mV | at most 0.49 | met |
 | Sampler and bootstrap | samp_stress | ss_1p08V_m40C_bcs | sampler_measured | 1 | at least 1 | met |
-| Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | sampler_stress | 1.0815 x VDD | at most 1 | missed |
-| Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | sampler_forward_bias | 0.1699 V | at most 0.3 | met |
-| Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | front_end_rated | 1.5507 V | at most 1.65 | met |
+| Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | sampler_stress | 1.077 x VDD | at most 1 | missed |
+| Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | sampler_forward_bias | 0.1704 V | at most 0.3 | met |
+| Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | front_end_rated | 1.55 V | at most 1.65 | met |
 | Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | sampler_step_tracking | 0.1254 mV | at most 0.49 | met |
 | Sampler and bootstrap | samp_stress | ff_1p32V_125C_wcs | sampler_measured | 1 | at least 1 | met |
 
@@ -218,31 +227,31 @@ The sampling order from track_ctl through the top switches and samplers to the b
 |---|---|---|---|---|---|---|
 | Track control | fe_margin | ss_1p32V_m40C | top_plates_open_first | 1.103 ns | at least 0.1 | met |
 | Track control | fe_margin | ss_1p32V_m40C | off_after_top_gates | 0.7866 ns | at least 0.05 | met |
-| Track control | fe_margin | ss_1p32V_m40C | act_after_off | 1.3809 ns | at least 0.2 | met |
-| Track control | fe_margin | ss_1p32V_m40C | act_after_samplers | 0.4415 ns | at least 0.2 | met |
-| Track control | fe_margin | ss_1p32V_m40C | break_before_make | 1.331 ns | at least 0.3 | met |
-| Track control | fe_margin | ss_1p32V_m40C | top_boosted_before_trk | 0.5711 ns | at least 0.1 | met |
+| Track control | fe_margin | ss_1p32V_m40C | act_after_off | 1.3806 ns | at least 0.2 | met |
+| Track control | fe_margin | ss_1p32V_m40C | act_after_samplers | 0.4413 ns | at least 0.2 | met |
+| Track control | fe_margin | ss_1p32V_m40C | break_before_make | 1.3308 ns | at least 0.3 | met |
+| Track control | fe_margin | ss_1p32V_m40C | top_boosted_before_trk | 0.5701 ns | at least 0.1 | met |
 | Track control | fe_margin | ss_1p32V_m40C | fe_margin_measured | 1 | at least 1 | met |
 | Track control | fe_margin | ff_1p08V_125C | top_plates_open_first | 0.7691 ns | at least 0.1 | met |
 | Track control | fe_margin | ff_1p08V_125C | off_after_top_gates | 0.5281 ns | at least 0.05 | met |
-| Track control | fe_margin | ff_1p08V_125C | act_after_off | 1.7043 ns | at least 0.2 | met |
-| Track control | fe_margin | ff_1p08V_125C | act_after_samplers | 0.7444 ns | at least 0.2 | met |
-| Track control | fe_margin | ff_1p08V_125C | break_before_make | 1.2187 ns | at least 0.3 | met |
-| Track control | fe_margin | ff_1p08V_125C | top_boosted_before_trk | 0.5899 ns | at least 0.1 | met |
+| Track control | fe_margin | ff_1p08V_125C | act_after_off | 1.7042 ns | at least 0.2 | met |
+| Track control | fe_margin | ff_1p08V_125C | act_after_samplers | 0.7446 ns | at least 0.2 | met |
+| Track control | fe_margin | ff_1p08V_125C | break_before_make | 1.2191 ns | at least 0.3 | met |
+| Track control | fe_margin | ff_1p08V_125C | top_boosted_before_trk | 0.5896 ns | at least 0.1 | met |
 | Track control | fe_margin | ff_1p08V_125C | fe_margin_measured | 1 | at least 1 | met |
-| Track control | fe_margin | ss_1p08V_m40C_bcs | top_plates_open_first | 1.881 ns | at least 0.1 | met |
-| Track control | fe_margin | ss_1p08V_m40C_bcs | off_after_top_gates | 1.3518 ns | at least 0.05 | met |
-| Track control | fe_margin | ss_1p08V_m40C_bcs | act_after_off | 2.1028 ns | at least 0.2 | met |
-| Track control | fe_margin | ss_1p08V_m40C_bcs | act_after_samplers | 0.6809 ns | at least 0.2 | met |
-| Track control | fe_margin | ss_1p08V_m40C_bcs | break_before_make | 2.9024 ns | at least 0.3 | met |
-| Track control | fe_margin | ss_1p08V_m40C_bcs | top_boosted_before_trk | 1.5974 ns | at least 0.1 | met |
+| Track control | fe_margin | ss_1p08V_m40C_bcs | top_plates_open_first | 1.8821 ns | at least 0.1 | met |
+| Track control | fe_margin | ss_1p08V_m40C_bcs | off_after_top_gates | 1.352 ns | at least 0.05 | met |
+| Track control | fe_margin | ss_1p08V_m40C_bcs | act_after_off | 2.1032 ns | at least 0.2 | met |
+| Track control | fe_margin | ss_1p08V_m40C_bcs | act_after_samplers | 0.6816 ns | at least 0.2 | met |
+| Track control | fe_margin | ss_1p08V_m40C_bcs | break_before_make | 2.9003 ns | at least 0.3 | met |
+| Track control | fe_margin | ss_1p08V_m40C_bcs | top_boosted_before_trk | 1.5934 ns | at least 0.1 | met |
 | Track control | fe_margin | ss_1p08V_m40C_bcs | fe_margin_measured | 1 | at least 1 | met |
 | Track control | fe_margin | ff_1p32V_125C_wcs | top_plates_open_first | 0.753 ns | at least 0.1 | met |
 | Track control | fe_margin | ff_1p32V_125C_wcs | off_after_top_gates | 0.6055 ns | at least 0.05 | met |
 | Track control | fe_margin | ff_1p32V_125C_wcs | act_after_off | 1.402 ns | at least 0.2 | met |
 | Track control | fe_margin | ff_1p32V_125C_wcs | act_after_samplers | 0.6322 ns | at least 0.2 | met |
-| Track control | fe_margin | ff_1p32V_125C_wcs | break_before_make | 0.8677 ns | at least 0.3 | met |
-| Track control | fe_margin | ff_1p32V_125C_wcs | top_boosted_before_trk | 0.4001 ns | at least 0.1 | met |
+| Track control | fe_margin | ff_1p32V_125C_wcs | break_before_make | 0.8676 ns | at least 0.3 | met |
+| Track control | fe_margin | ff_1p32V_125C_wcs | top_boosted_before_trk | 0.4 ns | at least 0.1 | met |
 | Track control | fe_margin | ff_1p32V_125C_wcs | fe_margin_measured | 1 | at least 1 | met |
 
 ### CDAC driver (drv_settle)
@@ -278,21 +287,21 @@ The five bank pairs on the drawn array: tracking, settling and unselected plates
 
 | block | bench | crossing | row | figure | limit | result |
 |---|---|---|---|---|---|---|
-| Banks | bank_track | ss_1p32V_m40C | bank_tracking | 1.194255e-05 mV | at most 1 | met |
-| Banks | bank_track | ss_1p32V_m40C | bank_residue | 0.1865 mV | at most 10 | met |
-| Banks | bank_track | ss_1p32V_m40C | bank_unselected_still | 0.001070267 mV | at most 10 | met |
+| Banks | bank_track | ss_1p32V_m40C | bank_tracking | 1.194372e-05 mV | at most 1 | met |
+| Banks | bank_track | ss_1p32V_m40C | bank_residue | 0.2419 mV | at most 10 | met |
+| Banks | bank_track | ss_1p32V_m40C | bank_unselected_still | 0.001156184 mV | at most 10 | met |
 | Banks | bank_track | ss_1p32V_m40C | bank_measured | 1 | at least 1 | met |
 | Banks | bank_track | ff_1p08V_125C | bank_tracking | 0.08175711 mV | at most 1 | met |
-| Banks | bank_track | ff_1p08V_125C | bank_residue | 0.2411 mV | at most 10 | met |
-| Banks | bank_track | ff_1p08V_125C | bank_unselected_still | 0.02836639 mV | at most 10 | met |
+| Banks | bank_track | ff_1p08V_125C | bank_residue | 0.2413 mV | at most 10 | met |
+| Banks | bank_track | ff_1p08V_125C | bank_unselected_still | 0.02836698 mV | at most 10 | met |
 | Banks | bank_track | ff_1p08V_125C | bank_measured | 1 | at least 1 | met |
-| Banks | bank_track | ss_1p08V_m40C_bcs | bank_tracking | 0.0873 mV | at most 1 | met |
-| Banks | bank_track | ss_1p08V_m40C_bcs | bank_residue | 0.6316 mV | at most 10 | met |
-| Banks | bank_track | ss_1p08V_m40C_bcs | bank_unselected_still | 0.01835134 mV | at most 10 | met |
+| Banks | bank_track | ss_1p08V_m40C_bcs | bank_tracking | 0.1134 mV | at most 1 | met |
+| Banks | bank_track | ss_1p08V_m40C_bcs | bank_residue | 0.8364 mV | at most 10 | met |
+| Banks | bank_track | ss_1p08V_m40C_bcs | bank_unselected_still | 0.02117626 mV | at most 10 | met |
 | Banks | bank_track | ss_1p08V_m40C_bcs | bank_measured | 1 | at least 1 | met |
 | Banks | bank_track | ff_1p32V_125C_wcs | bank_tracking | 0.07378688 mV | at most 1 | met |
-| Banks | bank_track | ff_1p32V_125C_wcs | bank_residue | 0.2365 mV | at most 10 | met |
-| Banks | bank_track | ff_1p32V_125C_wcs | bank_unselected_still | 0.01946421 mV | at most 10 | met |
+| Banks | bank_track | ff_1p32V_125C_wcs | bank_residue | 0.2378 mV | at most 10 | met |
+| Banks | bank_track | ff_1p32V_125C_wcs | bank_unselected_still | 0.01947384 mV | at most 10 | met |
 | Banks | bank_track | ff_1p32V_125C_wcs | bank_measured | 1 | at least 1 | met |
 
 ### Drawn array (cdac_ratio)
@@ -304,25 +313,29 @@ The extracted array's needed bank codes and coupling (cdac_ratio) at each crossi
 | Drawn array | cdac_ratio | ss_1p32V_m40C | needed_code_low | 3.954 code | at least 1 | met |
 | Drawn array | cdac_ratio | ss_1p32V_m40C | needed_code_high | 4.103 code | at most 6 | met |
 | Drawn array | cdac_ratio | ss_1p32V_m40C | dr8_coupling | 9.6 aF | at most 40 | met |
+| Drawn array | cdac_ratio | ss_1p32V_m40C | trim_direct_coupling | 3.8 aF | at most 100 | met |
 | Drawn array | cdac_ratio | ss_1p32V_m40C | ratio_measured | 1 | at least 1 | met |
-| Drawn array | cdac_ratio | ss_1p32V_m40C | needed_code_low_mismatch | 2.896 code (sample 27; 30 values from 2.896 to 4.052) | at least 1 | met |
-| Drawn array | cdac_ratio | ss_1p32V_m40C | needed_code_high_mismatch | 5.555 code (sample 21; 30 values from 4.049 to 5.555) | at most 6 | met |
+| Drawn array | cdac_ratio | ss_1p32V_m40C | needed_code_low_mismatch | 2.32 code (sample 4; 30 values from 2.32 to 3.981) | at least 1 | met |
+| Drawn array | cdac_ratio | ss_1p32V_m40C | needed_code_high_mismatch | 6.271 code (sample 1; 30 values from 3.93 to 6.271, 2 outside) | at most 6 | missed |
 | Drawn array | cdac_ratio | ff_1p08V_125C | needed_code_low | 3.942 code | at least 1 | met |
 | Drawn array | cdac_ratio | ff_1p08V_125C | needed_code_high | 4.118 code | at most 6 | met |
 | Drawn array | cdac_ratio | ff_1p08V_125C | dr8_coupling | 9.6 aF | at most 40 | met |
+| Drawn array | cdac_ratio | ff_1p08V_125C | trim_direct_coupling | 3.8 aF | at most 100 | met |
 | Drawn array | cdac_ratio | ff_1p08V_125C | ratio_measured | 1 | at least 1 | met |
-| Drawn array | cdac_ratio | ff_1p08V_125C | needed_code_low_mismatch | 2.934 code (sample 27; 30 values from 2.934 to 4.039) | at least 1 | met |
-| Drawn array | cdac_ratio | ff_1p08V_125C | needed_code_high_mismatch | 5.546 code (sample 21; 30 values from 4.039 to 5.546) | at most 6 | met |
+| Drawn array | cdac_ratio | ff_1p08V_125C | needed_code_low_mismatch | 2.367 code (sample 4; 30 values from 2.367 to 3.971) | at least 1 | met |
+| Drawn array | cdac_ratio | ff_1p08V_125C | needed_code_high_mismatch | 6.253 code (sample 1; 30 values from 3.933 to 6.253, 2 outside) | at most 6 | missed |
 | Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | needed_code_low | 3.942 code | at least 1 | met |
 | Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | needed_code_high | 4.116 code | at most 6 | met |
 | Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | dr8_coupling | 9.6 aF | at most 40 | met |
+| Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | trim_direct_coupling | 3.8 aF | at most 100 | met |
 | Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | ratio_measured | 1 | at least 1 | met |
-| Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | needed_code_low_mismatch | 2.931 code (sample 27; 30 values from 2.931 to 4.039) | at least 1 | met |
-| Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | needed_code_high_mismatch | 5.547 code (sample 21; 30 values from 4.039 to 5.547) | at most 6 | met |
+| Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | needed_code_low_mismatch | 2.37 code (sample 4; 30 values from 2.37 to 3.972) | at least 1 | met |
+| Drawn array | cdac_ratio | ss_1p08V_m40C_bcs | needed_code_high_mismatch | 6.252 code (sample 1; 30 values from 3.933 to 6.252, 2 outside) | at most 6 | missed |
 | Drawn array | cdac_ratio | ff_1p32V_125C_wcs | needed_code_low | 3.954 code | at least 1 | met |
 | Drawn array | cdac_ratio | ff_1p32V_125C_wcs | needed_code_high | 4.103 code | at most 6 | met |
 | Drawn array | cdac_ratio | ff_1p32V_125C_wcs | dr8_coupling | 9.6 aF | at most 40 | met |
+| Drawn array | cdac_ratio | ff_1p32V_125C_wcs | trim_direct_coupling | 3.8 aF | at most 100 | met |
 | Drawn array | cdac_ratio | ff_1p32V_125C_wcs | ratio_measured | 1 | at least 1 | met |
-| Drawn array | cdac_ratio | ff_1p32V_125C_wcs | needed_code_low_mismatch | 2.895 code (sample 27; 30 values from 2.895 to 4.052) | at least 1 | met |
-| Drawn array | cdac_ratio | ff_1p32V_125C_wcs | needed_code_high_mismatch | 5.556 code (sample 21; 30 values from 4.049 to 5.556) | at most 6 | met |
+| Drawn array | cdac_ratio | ff_1p32V_125C_wcs | needed_code_low_mismatch | 2.32 code (sample 4; 30 values from 2.32 to 3.981) | at least 1 | met |
+| Drawn array | cdac_ratio | ff_1p32V_125C_wcs | needed_code_high_mismatch | 6.271 code (sample 1; 30 values from 3.93 to 6.271, 2 outside) | at most 6 | missed |
 <!-- CROSSINGS END -->

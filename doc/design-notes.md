@@ -995,23 +995,68 @@ bank search), KLU with rshunt=1e12 throughout.
    3.5 mV of settling error in the bank test's pre-state at tt (dev_speed_cal), so the timers stay at 80 fF
    until the drivers are faster.
 
+### The sampling order in calibration (cal_order rows)
+
+- **The first calibration step moves the smallest plates at ss (bench fixed).** What failed: the first
+  cut of benches/cal_order_post.py counted the comparisons less one (the first, at trim code 0, was
+  taken to move nothing) against the steps with a move, and gave -1 at ss_1p08V_m40C (samples 2 and 3).
+  Cause, read from the waveforms: in the first step at ss the plates of C1 and the dummy are still at
+  0.513 and 0.516 V when the top switches open, 10 ns after reset (their VCM path at minimum width, Vgs
+  0.58 V), and drift 13 mV towards VCM after the top gates have fallen; 2 of 512 units, about 0.05 mV at
+  the comparator, in a decision that only sets the trim's sign. Fix (bench): the count takes every
+  comparison without a step of its own and every step after the first that moves nothing; 0 in the
+  eight runs that reach CAL_DONE. Runs: cal_mismatch at three corners (development runs), the check
+  repeated on their cal_order.txt.
+
+### The calibration step's time at ss (calibration_time_ss, open)
+
+What failed: a calibration step takes 23.4 ns at ss_1p08V_m40C (16.1 at tt, 13.0 at ff; CAL_DONE at
+1464.5 / 1006.4 / 820.1 ns) against the plan's 12 ns. Where the time goes, read from the waveforms of
+one bank step (capacitor 5's bank, full VREF swing) at ss, tt in brackets: ACK to GO 0.3, GO to TOPSW's
+fall 8.0 [5.8] (TSET, 80 fF), TOPSW's fall to POST 2.0 [1.3] (the top gates' fall and the off sense),
+POST to CLKC 8.2 [5.9] (TCAL, 80 fF), CLKC to VALID 1.4-1.7, VALID to STEP 2.9, STEP to ACK 0.3-0.5.
+The two timers are not oversized: the pre-state settles within 0.1 mV at GO + 6.5 ns [5.5], 1.5 ns
+[0.3 ns] before TOPSW falls, and the differential top plate within 0.05 mV at POST + 6.6 ns [4.8],
+1.6 ns [1.1 ns] before CLKC. The slowest plate is capacitor 5's n plate on its way to GND (driver s=14,
+NMOS gate on VREF): 418 mV left 3 ns after POST, 31 mV at 5 ns, 0.64 mV at 7 ns (a slew from the
+driver's gate buffer, then a 0.5 ns tail). Cause: the drivers' full-swing settling at ss, not the timers.
+Fix not made: a 12 ns step at ss needs the drivers' GND and VREF paths (and their gate buffers) about
+twice as fast and both timers near half, then comp_kick, drv_settle, bank_track and every whole-ADC bench
+again; this stays pending. Runs: copies of adc_convert's decks at tt_1p20V_27C and ss_1p08V_m40C from
+the fresh-clone CI run of 875eafe, cut to 260 ns, saving the plates, the top gates and the loop's
+controls (no circuit change).
+
 ## Crossing corners (make crossings)
 
 Runs: `make crossings` (tools/crossings.py: signoff sim of benches/crossings.toml and
-benches/crossings_array.toml at each crossing corner), development run on the files of commit 777d17b,
-2026-12-25; every figure and the crossings' definitions are in doc/crossings.md. Nothing was mended.
+benches/crossings_array.toml at each crossing corner), first on the files of commit 777d17b, then again
+on those of 26ef17d with the offset trim drawn in the array (2026-12-25, the figures below; every figure
+and the crossings' definitions are in doc/crossings.md). Nothing was mended.
 
-- **Comparator offset sigma over 3.7 mV at fast and hot (open).** comp_offset over 30 mismatch samples
-  at zero trim: 3.92 mV at ff_1p08V_125C and 3.75 mV at ff_1p32V_125C_wcs against the 3.7 mV that the
-  trim's range covers at 4.5 sigma (design review DR1); 3.27 mV at ss_1p32V_m40C and 3.29 mV at
-  ss_1p08V_m40C_bcs, 3.42 mV at typical (CI run of 2f71dca). Samples reach -7.82 and +7.69 mV, within the
-  trim's 17.35 mV (comp_trim at the same crossing), so these 30 draws calibrate; the 4.5-sigma part does
-  not. The runs show it at fast transistors and 125 C, larger at 1.08 V than at 1.32 V; which share
-  is the input pair's and which the latch's was not separated (the sign-off row is held at typical
-  only, so ff_1p32V_125C is not judged either). Fix not made: a larger trim step through the bridge
-  ratio (0.31 mV, within trim_step's 0.4 mV, gives 19.5 mV over 63 codes) or a larger input pair
-  (offset sigma falls as 1/sqrt(WL)). Pending: crossing_comp_offset_ff_1p08V_125C,
-  crossing_comp_offset_ff_1p32V_125C_wcs.
+- **Comparator offset sigma over what the drawn trim covers at fast and hot (open).** comp_offset over
+  30 mismatch samples at zero trim: 3.92 mV at ff_1p08V_125C and 3.75 mV at ff_1p32V_125C_wcs; 3.27 mV at
+  ss_1p32V_m40C and 3.29 mV at ss_1p08V_m40C_bcs, 3.42 mV at typical (CI run of 875eafe). The drawn
+  trim's range is 15.89 to 16.43 mV (comp_trim at the crossings; 17.35 mV on the schematic before), so
+  the row comparator_offset_sigma was tightened from 3.7 to 3.5 mV (4.5 sigma within 15.89 mV) and
+  comp_offset run again at the four crossings: the two ff crossings miss it (4.05 and 4.37 sigma
+  covered). Which share is the input pair's and which the latch's was not separated. Fix not made: a
+  larger trim step through the bridge ratio (0.33 mV, within trim_step's 0.4 mV, gives about 20.8 mV
+  over 63 codes) or a larger input pair (offset sigma falls as 1/sqrt(WL)). Pending:
+  crossing_comp_offset_ff_1p08V_125C, crossing_comp_offset_ff_1p32V_125C_wcs.
+- **The trim's move over 1.5 ns at ss, 1.32 V, -40 C (open).** comp_trim: trim_move 1.609 ns (codes 95
+  and 33; 1.16 ns at codes 1 and 127; up to 1.626 ns over five mismatch samples) against 1.5 ns, on the
+  drawn trim; 1.19 to 1.41 ns at the other crossings. In the loop's timing the trim has settled 3.6 ns or
+  more before CLKC at the sign-off corners (trim_loop), so the 1.5 ns budget, not a decision, is missed;
+  cause not separated (the trim lines' drivers or the bridge's middle node at -40 C). Pending:
+  crossing_trim_move_ss_1p32V_m40C.
+- **Needed bank code over 110 in two of 30 MIM draws (open).** cdac_ratio with 30 samples of the kit's
+  MIM mismatch: the largest needed code is 6.27 (sample 1, the p half's MSB) at each of the four
+  crossings against 6; the MSB's needed code has a sigma of about 0.85 codes (0.43 unit), because each
+  upper capacitor is matched to all those below it with their banks, so an error of the lowest group
+  doubles at each of the five capacitors (sample 1: 2.05, 2.10, 2.34, 2.55, 3.17 units from MSB-4 to
+  MSB). The draws changed when the trim's units were added to the array (the largest was 5.555 on
+  777d17b). The bank's range (0..7) holds 6.27; the converter model's 200 draws will give the share of
+  parts whose search saturates. Pending: crossing_needed_code_high_mismatch.
 - **A track_ctl gate over the kit's 1.65 V at ss, 1.32 V, -40 C (open).** samp_stress: front_end_rated
   1.6513 V: the upper NMOS of the nand2 that makes OFFB (both top switches sensed off) has its drain at
   1.320 V and its source, the stack's inner node, at -0.331 V at 48.41 ns, as tracking begins; the nand3
@@ -1021,7 +1066,7 @@ benches/crossings_array.toml at each crossing corner), development run on the fi
   in the deck (samp_all_fwd_max_v, printed, no row) is 0.331 V, the same figure. Fix not made: an inner-node discharge (the input that falls
   last on the lower device) or a gate whose inner node is held, in track_ctl. Pending:
   crossing_front_end_rated_ss_1p32V_m40C.
-- **sampler_stress at every crossing (open, as at sign-off).** 1.0557 x VDD at ss_1p32V_m40C and 1.0705
-  at ss_1p08V_m40C_bcs (the bootstrap's xm9 gate to drain), 1.0953 at ff_1p08V_125C and 1.0815 at
+- **sampler_stress at every crossing (open, as at sign-off).** 1.0558 x VDD at ss_1p32V_m40C and 1.0706
+  at ss_1p08V_m40C_bcs (the bootstrap's xm9 gate to drain), 1.0899 at ff_1p08V_125C and 1.077 at
   ff_1p32V_125C_wcs (the top switch's gate to top plate: the held top plate's kick, design review R4);
   the section "sampler_stress (<= 1.0 x VDD): recorded attempts" has the attempts. Pending: crossing_sampler_stress.
