@@ -33,7 +33,8 @@ BEGIN, END = "<!-- CROSSINGS BEGIN (tools/crossings.py) -->", "<!-- CROSSINGS EN
 JOBS = 2
 # seconds of one run (development runs at a crossing), to start the longest jobs first
 EST = {"comp_trim": 280, "samp_stress": 150, "bank_track": 150, "fe_margin": 100, "drv_settle": 60,
-       "comp_delay": 60, "comp_offset": 10, "cdac_ratio": 4, "top_leak": 1}
+       "comp_delay": 60, "comp_offset": 10, "cdac_ratio": 4, "top_leak": 1, "comp_kick": 220,
+       "comp_noise": 10, "bank_weights": 150, "seq_cosim": 25}
 LEO, ARR = "benches/crossings.toml", "benches/crossings_array.toml"
 CORNERS = ["ss_1p32V_m40C", "ff_1p08V_125C", "ss_1p08V_m40C_bcs", "ff_1p32V_125C_wcs"]
 
@@ -62,6 +63,16 @@ PLAN = [
     ("Banks", "bank_track", LEO, {},
      "The five bank pairs on the drawn array: tracking, settling and unselected plates (bank_track) at "
      "each crossing."),
+    ("Comparator kickback", "comp_kick", LEO, {},
+     "The comparator's kickback onto the top plates through the drivers' impedances (comp_kick) at each "
+     "crossing."),
+    ("Comparator noise", "comp_noise", LEO, {},
+     "The comparator's input-referred noise and its frozen core (comp_noise) at each crossing."),
+    ("Bank weights", "bank_weights", LEO, {},
+     "Each bank select bit's weight on the top plates, on the drawn array (bank_weights) at each crossing."),
+    ("Sequencer in the kit's cells", "seq_cosim", LEO, {},
+     "The calibration sequencer through d_cosim with its bridges and sg13g2 buffers (seq_cosim) at each "
+     "crossing."),
     ("Drawn array", "cdac_ratio", ARR, {c: 30 for c in CORNERS},
      "The extracted array's needed bank codes and coupling (cdac_ratio) at each crossing, with 30 "
      "samples of the kit's MIM mismatch (rows named _mismatch)."),

@@ -27,9 +27,9 @@ built into their rows (fe_margin), and are run without mismatch.
 
 ## Benches
 
-One bench for each block, the shortest that exercises it (from signoff/frontend.toml,
-signoff/comparator.toml and signoff/cdac_array.toml); the whole-ADC benches (adc_*, cal_mismatch: 15
-to 90 minutes a run) are not run here.
+Each block's benches (from signoff/frontend.toml, signoff/comparator.toml, signoff/leotrim.toml and
+signoff/cdac_array.toml); the whole-ADC benches (adc_*, cal_mismatch: 15 to 90 minutes a run) are not
+run here.
 
 | block | bench | configuration | rows judged |
 |---|---|---|---|
@@ -41,10 +41,16 @@ to 90 minutes a run) are not run here.
 | track control | fe_margin | benches/crossings.toml | the sampling-order rows (R5, P3) |
 | CDAC driver | drv_settle | benches/crossings.toml | drv_* rows (DR6) |
 | banks | bank_track | benches/crossings.toml | bank_tracking, bank_residue, bank_unselected_still |
+| comparator kickback | comp_kick | benches/crossings.toml | kickback rows (R10) |
+| comparator noise | comp_noise | benches/crossings.toml | comparator_noise, the frozen core (DR10) |
+| bank weights | bank_weights | benches/crossings.toml | bank_weights, bank_weights_measured |
+| sequencer in the kit's cells | seq_cosim | benches/crossings.toml | the sequencer's d_cosim rows |
 | drawn array | cdac_ratio | benches/crossings_array.toml | needed codes (DR8), coupling; needed_code_*_mismatch over samples |
 
-Not run at the crossings: comp_kick, comp_noise, bank_weights and seq_cosim (the comparator's and
-the banks' other benches, and the sequencer's d_cosim bench), and the whole-ADC benches. The loop
+Not run at the crossings: the whole-ADC benches (adc_convert, adc_fast, adc_step, adc_decide,
+adc_mode, cal_mismatch) and trim_loop (the trim in the loop's timing, whose intervals are read from the
+whole ADC at the three sign-off corners only). comp_kick, comp_noise, bank_weights and seq_cosim were
+run in a second pass on the same files, after the first. The loop
 timer has no block bench of its own (it runs only inside the whole-ADC benches), so it has
 no crossing figure here. The two configurations include the sign-off configurations unchanged and
 add the crossing corners (benches/crossings.corners.toml) and the mismatch rows, with the sign-off
@@ -82,7 +88,7 @@ nothing was mended for these runs.
   added to the array (the largest was 5.555 before).
 
 <!-- CROSSINGS BEGIN (tools/crossings.py) -->
-Run: make crossings (tools/crossings.py --jobs 5), development run on the files of commit 26ef17d (the offset trim drawn in the array), 2026-12-25; comp_offset run again at the four crossings after its row was tightened to 3.5 mV.
+Run: make crossings (tools/crossings.py --jobs 5), development run on the files of commit 26ef17d (the offset trim drawn in the array), 2026-12-25; comp_offset run again at the four crossings after its row was tightened to 3.5 mV; comp_kick, comp_noise, bank_weights and seq_cosim in a second pass on the same files.
 
 ### Comparator (comp_delay)
 
@@ -303,6 +309,86 @@ The five bank pairs on the drawn array: tracking, settling and unselected plates
 | Banks | bank_track | ff_1p32V_125C_wcs | bank_residue | 0.2378 mV | at most 10 | met |
 | Banks | bank_track | ff_1p32V_125C_wcs | bank_unselected_still | 0.01947384 mV | at most 10 | met |
 | Banks | bank_track | ff_1p32V_125C_wcs | bank_measured | 1 | at least 1 | met |
+
+### Comparator kickback (comp_kick)
+
+The comparator's kickback onto the top plates through the drivers' impedances (comp_kick) at each crossing.
+
+| block | bench | crossing | row | figure | limit | result |
+|---|---|---|---|---|---|---|
+| Comparator kickback | comp_kick | ss_1p32V_m40C | kickback_window | 0.0561866 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ss_1p32V_m40C | kickback_takeover | 0.0513274 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ss_1p32V_m40C | kick_measured | 1 | at least 1 | met |
+| Comparator kickback | comp_kick | ff_1p08V_125C | kickback_window | 0.0427968 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ff_1p08V_125C | kickback_takeover | 0.0428336 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ff_1p08V_125C | kick_measured | 1 | at least 1 | met |
+| Comparator kickback | comp_kick | ss_1p08V_m40C_bcs | kickback_window | 0.0607543 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ss_1p08V_m40C_bcs | kickback_takeover | 0.0573699 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ss_1p08V_m40C_bcs | kick_measured | 1 | at least 1 | met |
+| Comparator kickback | comp_kick | ff_1p32V_125C_wcs | kickback_window | 0.04776 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ff_1p32V_125C_wcs | kickback_takeover | 0.0212142 mV | at most 0.15 | met |
+| Comparator kickback | comp_kick | ff_1p32V_125C_wcs | kick_measured | 1 | at least 1 | met |
+
+### Comparator noise (comp_noise)
+
+The comparator's input-referred noise and its frozen core (comp_noise) at each crossing.
+
+| block | bench | crossing | row | figure | limit | result |
+|---|---|---|---|---|---|---|
+| Comparator noise | comp_noise | ss_1p32V_m40C | comparator_noise | 0.247966 mV (temp=125) | at most 0.5 | met |
+| Comparator noise | comp_noise | ss_1p32V_m40C | comparator_noise_point | 1 (temp=125) | at least 1 | met |
+| Comparator noise | comp_noise | ss_1p32V_m40C | comparator_noise_target | 0.247966 mV (temp=125) | at most 0.35 | met |
+| Comparator noise | comp_noise | ff_1p08V_125C | comparator_noise | 0.292839 mV (temp=125) | at most 0.5 | met |
+| Comparator noise | comp_noise | ff_1p08V_125C | comparator_noise_point | 1 (temp=125) | at least 1 | met |
+| Comparator noise | comp_noise | ff_1p08V_125C | comparator_noise_target | 0.292839 mV (temp=125) | at most 0.35 | met |
+| Comparator noise | comp_noise | ss_1p08V_m40C_bcs | comparator_noise | 0.258044 mV (temp=125) | at most 0.5 | met |
+| Comparator noise | comp_noise | ss_1p08V_m40C_bcs | comparator_noise_point | 1 (temp=125) | at least 1 | met |
+| Comparator noise | comp_noise | ss_1p08V_m40C_bcs | comparator_noise_target | 0.258044 mV (temp=125) | at most 0.35 | met |
+| Comparator noise | comp_noise | ff_1p32V_125C_wcs | comparator_noise | 0.278657 mV (temp=125) | at most 0.5 | met |
+| Comparator noise | comp_noise | ff_1p32V_125C_wcs | comparator_noise_point | 1 (temp=125) | at least 1 | met |
+| Comparator noise | comp_noise | ff_1p32V_125C_wcs | comparator_noise_target | 0.278657 mV (temp=125) | at most 0.35 | met |
+
+### Bank weights (bank_weights)
+
+Each bank select bit's weight on the top plates, on the drawn array (bank_weights) at each crossing.
+
+| block | bench | crossing | row | figure | limit | result |
+|---|---|---|---|---|---|---|
+| Bank weights | bank_weights | ss_1p32V_m40C | bank_weights | 0.0424437 units | at most 0.25 | met |
+| Bank weights | bank_weights | ss_1p32V_m40C | bank_weights_measured | 1 | at least 1 | met |
+| Bank weights | bank_weights | ff_1p08V_125C | bank_weights | 0.0533159 units | at most 0.25 | met |
+| Bank weights | bank_weights | ff_1p08V_125C | bank_weights_measured | 1 | at least 1 | met |
+| Bank weights | bank_weights | ss_1p08V_m40C_bcs | bank_weights | 0.0532563 units | at most 0.25 | met |
+| Bank weights | bank_weights | ss_1p08V_m40C_bcs | bank_weights_measured | 1 | at least 1 | met |
+| Bank weights | bank_weights | ff_1p32V_125C_wcs | bank_weights | 0.0424939 units | at most 0.25 | met |
+| Bank weights | bank_weights | ff_1p32V_125C_wcs | bank_weights_measured | 1 | at least 1 | met |
+
+### Sequencer in the kit's cells (seq_cosim)
+
+The calibration sequencer through d_cosim with its bridges and sg13g2 buffers (seq_cosim) at each crossing.
+
+| block | bench | crossing | row | figure | limit | result |
+|---|---|---|---|---|---|---|
+| Sequencer in the kit's cells | seq_cosim | ss_1p32V_m40C | sequencer_cosim_codes | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p32V_m40C | sequencer_cosim_steps | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p32V_m40C | sequencer_cosim_reset | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p32V_m40C | sequencer_cosim_skip | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p32V_m40C | sequencer_cosim_measured | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p08V_125C | sequencer_cosim_codes | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p08V_125C | sequencer_cosim_steps | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p08V_125C | sequencer_cosim_reset | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p08V_125C | sequencer_cosim_skip | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p08V_125C | sequencer_cosim_measured | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p08V_m40C_bcs | sequencer_cosim_codes | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p08V_m40C_bcs | sequencer_cosim_steps | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p08V_m40C_bcs | sequencer_cosim_reset | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p08V_m40C_bcs | sequencer_cosim_skip | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ss_1p08V_m40C_bcs | sequencer_cosim_measured | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p32V_125C_wcs | sequencer_cosim_codes | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p32V_125C_wcs | sequencer_cosim_steps | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p32V_125C_wcs | sequencer_cosim_reset | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p32V_125C_wcs | sequencer_cosim_skip | 1 | at least 1 | met |
+| Sequencer in the kit's cells | seq_cosim | ff_1p32V_125C_wcs | sequencer_cosim_measured | 1 | at least 1 | met |
 
 ### Drawn array (cdac_ratio)
 

@@ -1018,20 +1018,23 @@ POST to CLKC 8.2 [5.9] (TCAL, 80 fF), CLKC to VALID 1.4-1.7, VALID to STEP 2.9, 
 The two timers are not oversized: the pre-state settles within 0.1 mV at GO + 6.5 ns [5.5], 1.5 ns
 [0.3 ns] before TOPSW falls, and the differential top plate within 0.05 mV at POST + 6.6 ns [4.8],
 1.6 ns [1.1 ns] before CLKC. The slowest plate is capacitor 5's n plate on its way to GND (driver s=14,
-NMOS gate on VREF): 418 mV left 3 ns after POST, 31 mV at 5 ns, 0.64 mV at 7 ns (a slew from the
-driver's gate buffer, then a 0.5 ns tail). Cause: the drivers' full-swing settling at ss, not the timers.
-Fix not made: a 12 ns step at ss needs the drivers' GND and VREF paths (and their gate buffers) about
-twice as fast and both timers near half, then comp_kick, drv_settle, bank_track and every whole-ADC bench
-again; this stays pending. Runs: copies of adc_convert's decks at tt_1p20V_27C and ss_1p08V_m40C from
-the fresh-clone CI run of 875eafe, cut to 260 ns, saving the plates, the top gates and the loop's
-controls (no circuit change).
+NMOS gate on VREF): 418 mV left 3 ns after POST, 31 mV at 5 ns, 0.64 mV at 7 ns. Its gate (DNI) is at
+VREF within 0.12 mV 1.5 ns after POST, so the gate buffer is not the limit: the switch itself slews the
+plate at about 0.2-0.3 V/ns in saturation (0.45 um at Vgs = 1.0 V, ss, -40 C), then settles with a
+0.5 ns tail. Cause: the drivers' full-swing settling at ss, not the timers. Fix not made: a 12 ns step
+at ss needs the drivers' GND and VREF switches about twice as wide (their ratio kept for comp_kick's
+balance) and both timers near half, then comp_kick, drv_settle, bank_track, fe_margin and every
+whole-ADC bench again; this stays pending. Runs: copies of adc_convert's decks at tt_1p20V_27C and ss_1p08V_m40C from
+the fresh-clone CI run of 875eafe, cut to 260 ns (205 ns for the driver's inner nodes at ss), saving the
+plates, the top gates, the drivers' gates and the loop's controls (no circuit change).
 
 ## Crossing corners (make crossings)
 
 Runs: `make crossings` (tools/crossings.py: signoff sim of benches/crossings.toml and
 benches/crossings_array.toml at each crossing corner), first on the files of commit 777d17b, then again
 on those of 26ef17d with the offset trim drawn in the array (2026-12-25, the figures below; every figure
-and the crossings' definitions are in doc/crossings.md). Nothing was mended.
+and the crossings' definitions are in doc/crossings.md), with comp_kick, comp_noise, bank_weights and
+seq_cosim added in a second pass (every row of theirs met at the four crossings). Nothing was mended.
 
 - **Comparator offset sigma over what the drawn trim covers at fast and hot (open).** comp_offset over
   30 mismatch samples at zero trim: 3.92 mV at ff_1p08V_125C and 3.75 mV at ff_1p32V_125C_wcs; 3.27 mV at
