@@ -1024,7 +1024,28 @@ plate at about 0.2-0.3 V/ns in saturation (0.45 um at Vgs = 1.0 V, ss, -40 C), t
 0.5 ns tail. Cause: the drivers' full-swing settling at ss, not the timers. Fix not made: a 12 ns step
 at ss needs the drivers' GND and VREF switches about twice as wide (their ratio kept for comp_kick's
 balance) and both timers near half, then comp_kick, drv_settle, bank_track, fe_margin and every
-whole-ADC bench again; this stays pending. Runs: copies of adc_convert's decks at tt_1p20V_27C and ss_1p08V_m40C from
+whole-ADC bench again; this stays pending.
+
+Attempts, each on copies of the same cut decks at ss and tt (the cells' netlist edited in the copy
+only; not adopted in the product):
+1. Timers at 50 fF, drivers unchanged (earlier study): 3.5 mV of settling error in the pre-state at tt.
+2. The drivers' VREF and GND switches and their last buffer stages twice as wide (PMOS 0.192, NMOS
+   0.064 um a unit), timers at 55 fF: 19.1 ns a step at ss (12.9 at tt); the differential top plate
+   within 0.05 mV at POST + 4.8 ns (ss; 2.7 at tt), 1.3 ns before CLKC; the pre-state within 0.1 mV
+   0.5 ns before TOPSW falls (both corners). With 45 fF: 17.4 ns at ss (11.6 at tt), but 0.26 to 0.34 ns
+   of pre-state margin. The tail left at ss is in the plates held at VCM (C9 and C8 recover 0.25 mV from
+   the top plate's kick through the VCM pass, Vgs 0.58 V) besides capacitor 5's GND path.
+3. As 2 with the VCM pass (NMOS 0.90, PMOS 0.30 um a unit) and its last buffer twice as wide, timers at
+   45 fF: 17.4 ns a step at ss, the top plate within 0.05 mV at POST + 3.95 ns (1.3 ns before CLKC), the
+   pre-state within 0.1 mV 0.27 ns before TOPSW falls (0.26 ns at tt).
+What the attempts show: a step at ss holds about 7 ns that no settling time sets (TOPSW's fall to POST
+through the off sense 2.0 ns, the comparison 1.5 ns, VALID to STEP 2.9 ns, STEP to ACK 0.5 ns), so even
+with both timers at 2.5 ns the step stays above 12 ns; the 12 ns budget needs the handshake shortened
+or overlapped with the next pre-state, an architecture change for the loop. Best figure: 17.4 ns at
+ss (attempt 3, about 730 um more switch width over the 20 drivers), not adopted: every bench on the drivers and every
+whole-ADC bench would have to be run again, for a calibration 26 % shorter that still misses the
+budget. Runs: copies of adc_convert's decks at ss_1p08V_m40C and tt_1p20V_27C from the CI run of
+875eafe, cut to 260 ns. Runs: copies of adc_convert's decks at tt_1p20V_27C and ss_1p08V_m40C from
 the fresh-clone CI run of 875eafe, cut to 260 ns (205 ns for the driver's inner nodes at ss), saving the
 plates, the top gates, the drivers' gates and the loop's controls (no circuit change).
 
