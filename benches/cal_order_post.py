@@ -13,7 +13,9 @@ trim (design review R5, P3). For each fall of TOPSW after RST_N rises and before
   margin  t_move - t_gate
 G_OFF = 0.7 V is VCM + 0.2 V, below the top switch's off level at every sign-off corner (fe_margin prints
 0.889 V at ff_1p32V_125C, the lowest: a 1-um finger with its source on VCM carrying 100 nA). MOVE_V =
-10 mV is well above the plates' kicks from TOPSW's edge while every plate is driven.
+10 mV is five times the plates' largest kick from TOPSW's edge while every plate is driven (1.3 to 1.9 mV
+from TOPSW's fall to 0.3 ns after the gates fall, read from cal_mismatch's development runs at three
+corners).
 Printed: cal_order_steps (steps with a move), cal_order_unchecked (the comparisons, i.e. CLKC's rises
 before CAL_DONE, beyond the steps, plus the steps after the first that moved nothing: the first step,
 at trim code 0 with every plate on VCM, may move nothing, though at ss the smallest plates still settle
