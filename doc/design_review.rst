@@ -168,8 +168,8 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
        VCM + 0.2 V, TRK low throughout)
      - Met at three corners: top plates open first by 0.72 / 0.98 / 1.20 ns (ff / tt / ss), OFF after
        the top gates by 0.58 ns or more (fe_margin, local runs); in calibration the first move comes
-       0.78 ns or more after the top gates (eight of nine cal_mismatch runs, development runs; ss
-       sample 1 stops before CAL_DONE, pending ``leotrim:spec:cal_order_*``)
+       0.78 ns or more after the top gates, TRK low throughout (eight of nine cal_mismatch runs, CI;
+       ss sample 1 stops before CAL_DONE, pending ``leotrim:spec:cal_order_*``)
    * - R6
      - The capacitive trim on the integrating nodes follows I/gm: 3.6 times over the corners
      - serious

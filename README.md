@@ -83,13 +83,18 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit 875eafe with an empty HOME, 2026-12-25 (88 min 20 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN, 68 of 83 spec items; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
-was not simulated in that run (see its pending reason).
+Run: bash .ci/run on a fresh clone of commit f335734 with an empty HOME, 2026-12-25 (94 min 58 s on 8 cores; exit 2: signoff/leotrim.toml SIGNOFF FAIL, 66 of 86 spec items: bank_weights at ff_1p32V_125C ran past its 4 minutes, so its row and its planted fault had no value, and the key leotrim:spec:cal_order_move_after_gates lacked the space before its reason in signoff/pending; both mended after the run, not yet run again in CI; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+was not simulated in that run (see its pending reason); †: read from the bench's own logs of
+that run (the worst of the samples that printed it) where a run left the row without a value
+in values.csv.
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
 |---|---|---|---|---|---|---|
-| convert_cal_err | <= 0 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.888 us there (see main_every_corner), after a calibration that ended with CAL_ERR low (CALSEQ lines of its log); met at tt and ss |
-| convert_count | >= 32 |  |  |  |  | pending: not measured at ff: adc_convert stopped at 2.888 us there after 18 of its 32 conversions (see main_every_corner); 32 at tt and ss, where the run ends by count |
+| cal_order_move_after_gates | >= 0.2 | ns | 0.8813 † | 1.32 † | 0.7783 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there with 'timestep too small' at 1.287 us, before CAL_DONE (see whole_adc_time_step); the other eight runs meet it in every calibration step, the first move 0.78 ns or more after the later top gate falls below VCM + 0.2 V (tt samples 1 to 3: 0.916 / 0.935 / 0.881 ns; ss samples 2 and 3: 1.406 / 1.320 ns; ff samples 1 to 3: 0.778 / 0.811 / 0.792 ns; CI run of f335734) |
+| cal_order_samplers_off | <= 0 | ns | 0 † | 0 † | 0 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there before CAL_DONE (see whole_adc_time_step); TRK stays low from RST_N's rise to CAL_DONE in the other eight runs (0 ns; CI run of f335734) |
+| cal_order_checked | <= 0 |  | 0 † | 0 † | 0 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there before CAL_DONE (see whole_adc_time_step); in the other eight runs every comparison's step was checked (0; 56 to 62 steps a run; CI run of f335734) |
+| convert_cal_err | <= 0 |  | 0 † | 0 † |  | pending: not measured at ff: adc_convert stopped at 2.888 us there (see main_every_corner), after a calibration that ended with CAL_ERR low (CALSEQ lines of its log); met at tt and ss |
+| convert_count | >= 32 |  | 32 † | 32 † |  | pending: not measured at ff: adc_convert stopped at 2.888 us there after 18 of its 32 conversions (see main_every_corner); 32 at tt and ss, where the run ends by count |
 | fast_count | >= 32 |  | 32 |  |  | met |
 | step_count | >= 5 |  | 5 | 5 | 5 | met |
 | mode_faults | <= 0 |  | 0 | 0 | 0 | met |
@@ -97,18 +102,18 @@ was not simulated in that run (see its pending reason).
 | mode_count | >= 2 |  | 3 | 3 | 3 | met |
 | wrong_decisions | <= 0 |  | 0 | 0 | 0 | met |
 | decide_count | >= 9 |  | 9 | 9 | 9 | met |
-| bank_weights | <= 0.25 | units | 0.04736 | 0.04243 | 0.05331 | met |
-| bank_weights_measured | >= 1 |  | 1 | 1 | 1 | met |
+| bank_weights | <= 0.25 | units | 0.04736 † | 0.04243 † |  | error |
+| bank_weights_measured | >= 1 |  | 1 † | 1 † |  | error |
 | sequencer_cosim_codes | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_steps | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_reset | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_skip | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_measured | >= 1 |  | 1 | 1 | 1 | met |
 | main_typical | <= 1.5 | LSB | 0.577 |  |  | met |
-| main_every_corner | <= 1.5 | LSB |  |  |  | pending: not met at ff: adc_convert at ff_1p32V_125C stopped with 'timestep too small' at 2.888 us after 18 conversions (its calibration ended on trim 63 and code 100 in every bank with CAL_ERR low, CAL_DONE at 820.1 ns); met at tt (0.577 LSB) and ss (1.008 LSB); see whole_adc_time_step |
+| main_every_corner | <= 1.5 | LSB | 0.577 † | 1.008 † |  | pending: not met at ff: adc_convert at ff_1p32V_125C stopped with 'timestep too small' at 2.888 us after 18 conversions (its calibration ended on trim 63 and code 100 in every bank with CAL_ERR low, CAL_DONE at 820.1 ns); met at tt (0.577 LSB) and ss (1.008 LSB); see whole_adc_time_step |
 | track_step | <= 0.5 | LSB | 0.0014 | 0.0192 | 0.0001 | met |
 | ten_bits_in_period | <= 100 | ns | 48.67 | 74.45 | 38.24 | met |
-| cal_vs_model | <= 1 | steps |  |  |  | pending: not met: cal_mismatch at ss_1p08V_m40C sample 1 stopped with 'timestep too small' at 1.287 us, before CAL_DONE (see whole_adc_time_step); the other eight runs reached CAL_DONE with CAL_ERR low, the trim on the model's and every bank within 1 step of the model's a, b and code (tt samples 1 to 3: 0, 1, 1 steps; ss samples 2 and 3: 0 and 0; ff samples 1 to 3: 1, 1, 1; development runs on the netlist with the drawn trim, 0.07 ns, power-up start); 15 to 25 minutes a run |
+| cal_vs_model | <= 1 | steps | 1 † | 0 † | 1 † | pending: not met: cal_mismatch at ss_1p08V_m40C sample 1 stopped with 'timestep too small' at 1.287 us, before CAL_DONE (see whole_adc_time_step); the other eight runs reached CAL_DONE with CAL_ERR low, the trim on the model's and every bank within 1 step of the model's a, b and code (tt samples 1 to 3: 0, 1, 1 steps; ss samples 2 and 3: 0 and 0; ff samples 1 to 3: 1, 1, 1; development runs on the netlist with the drawn trim, 0.07 ns, power-up start); 15 to 25 minutes a run |
 | dnl_calibrated | <= 0.8 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | inl_calibrated | <= 1 | LSB |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
 | no_missing_code | <= 0 | codes |  |  |  | pending: not built yet: the converter model and its 200 mismatch draws |
@@ -119,7 +124,7 @@ was not simulated in that run (see its pending reason).
 | comparator_noise | <= 0.5 | mV | 0.27 | 0.2423 | 0.2964 | met |
 | power | <= 400 | uW | 217.9 |  |  | met |
 | model_agrees | <= 1 | LSB |  |  |  | pending: not built yet: the converter model, which takes adc_convert's samples and bank codes |
-| fast_20msps | <= 1.5 | LSB | 79.02 |  |  | pending: not met (stretch row, gates nothing, so signoff takes no leotrim:spec key for it): adc_fast at tt_1p20V_27C converts its 32 samples after CAL_DONE (fast_count met) with a code error of 79.0 LSB against 1.5 (development run of the whole ADC at 20 MS/s): the codes drift from 246 to about 312 instead of following the 31/64 fs sine; a conversion takes 48.7 ns at tt (adc_step), which leaves about 1.3 ns of the 50 ns period to track (read from the figures, not yet from the waveforms) |
+| fast_20msps | <= 1.5 | LSB | 79.02 |  |  | pending: not met (stretch row, gates nothing, so signoff takes no leotrim:spec key for it): adc_fast at tt_1p20V_27C converts its 32 samples after CAL_DONE (fast_count met) with a code error of 79.0 LSB against 1.5 (CI run of 875eafe): from the waveforms, a conversion takes 49.5 ns from CLK's rise to DRDY (the first CLKC 5.3 ns after the edge, the ten comparisons about 4.7 ns apart), which leaves about 0.45 ns of the 50 ns period to track, so each sample keeps most of the previous one's charge and the codes drift from 246 to 372 instead of following the 31/64 fs sine; 20 MS/s needs a conversion of about 36 ns at tt (12 ns of tracking for 0.5 LSB) |
 | sequencer_bench | <= 0 | failures |  |  |  | pending: not built yet as a signoff bench: the Verilator bench against the model's search; the Icarus test in tests/test_sequencer.py runs in pytest |
 | sequencer_reset | <= 0 | outputs |  |  |  | pending: not built yet as a signoff bench: the Icarus reset test; tests/test_sequencer.py checks reset with STEP idle in pytest |
 | sequencer_setup | >= 0 | ns |  |  |  | pending: not built yet: the sequencer's OpenROAD flow |
@@ -173,7 +178,7 @@ was not simulated in that run (see its pending reason).
 | comparator_valid_once | <= 0 |  | 0 | 0 | 0 | met |
 | comparator_noise_point | >= 1 |  | 1 | 1 | 1 | met |
 | comparator_noise_target | <= 0.35 | mV | 0.27 | 0.2423 | 0.2964 | met |
-| comparator_offset_sigma | <= 3.7 | mV |  |  |  | met |
+| comparator_offset_sigma | <= 3.5 | mV |  |  |  | met |
 | comparator_offset_measured | >= 1 |  | 1 | 1 | 1 | met |
 <!-- RESULTS END -->
 
@@ -193,32 +198,32 @@ includes ngspice's retries at the failing point, so its s per ns reads high. cal
 CAL_DONE) gives the calibration's cost, adc_step (CAL_SKIP) the conversions'.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: bash .ci/run on a fresh clone of commit 875eafe with an empty HOME, 2026-12-25 (88 min 20 s on 8 cores; exit 0; signoff/leotrim.toml: SIGNOFF OPEN, 68 of 83 spec items; signoff/cdac_array.toml: SIGNOFF PASS); runs that ngspice stopped take the log's total elapsed time. Transient analysis time from each run's ngspice log, one thread a run.
+Run: bash .ci/run on a fresh clone of commit f335734 with an empty HOME, 2026-12-25 (94 min 58 s on 8 cores; exit 2: signoff/leotrim.toml SIGNOFF FAIL, 66 of 86 spec items: bank_weights at ff_1p32V_125C ran past its 4 minutes, so its row and its planted fault had no value, and the key leotrim:spec:cal_order_move_after_gates lacked the space before its reason in signoff/pending; both mended after the run, not yet run again in CI; signoff/cdac_array.toml: SIGNOFF PASS). Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_convert | ff_1p32V_125C | 2888 (stopped) | 47.7 | 0.99 | 362,468 | 41,981 |
-| adc_convert | ss_1p08V_m40C | 4840 | 74.6 | 0.93 | 285,687 | 69,968 |
-| adc_convert | tt_1p20V_27C | 4413 | 70.5 | 0.96 | 269,121 | 63,994 |
-| cal_mismatch | ff_1p32V_125C_sample_1 | 812 | 14.3 | 1.06 | 56,188 | 11,982 |
-| cal_mismatch | ff_1p32V_125C_sample_2 | 769 | 14.0 | 1.10 | 53,873 | 11,349 |
-| cal_mismatch | ff_1p32V_125C_sample_3 | 836 | 15.5 | 1.11 | 59,234 | 12,342 |
-| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 (stopped) | 19.8 | 0.92 | 150,458 | 18,726 |
-| cal_mismatch | ss_1p08V_m40C_sample_2 | 1359 | 20.6 | 0.91 | 79,094 | 19,789 |
-| cal_mismatch | ss_1p08V_m40C_sample_3 | 1494 | 22.1 | 0.89 | 86,385 | 21,741 |
-| cal_mismatch | tt_1p20V_27C_sample_1 | 991 | 17.2 | 1.04 | 65,042 | 14,526 |
-| cal_mismatch | tt_1p20V_27C_sample_2 | 956 | 16.8 | 1.05 | 63,074 | 14,015 |
-| cal_mismatch | tt_1p20V_27C_sample_3 | 1020 | 17.5 | 1.03 | 66,602 | 14,980 |
-| adc_step | ff_1p32V_125C | 760 | 10.0 | 0.79 | 36,789 | 11,040 |
-| adc_step | ss_1p08V_m40C | 760 | 11.7 | 0.92 | 42,963 | 11,003 |
-| adc_step | tt_1p20V_27C | 760 | 10.3 | 0.81 | 38,225 | 11,029 |
-| adc_fast | tt_1p20V_27C | 2713 | 52.6 | 1.16 | 205,684 | 39,888 |
-| adc_decide | ff_1p32V_125C | 1150 | 18.3 | 0.96 | 72,253 | 23,233 |
-| adc_decide | ss_1p08V_m40C | 1150 | 21.8 | 1.14 | 83,688 | 23,207 |
-| adc_decide | tt_1p20V_27C | 1150 | 21.2 | 1.10 | 80,522 | 23,226 |
-| adc_mode | ff_1p32V_125C | 460 | 6.1 | 0.79 | 22,188 | 6,705 |
-| adc_mode | ss_1p08V_m40C | 460 | 7.1 | 0.92 | 25,647 | 6,689 |
-| adc_mode | tt_1p20V_27C | 460 | 6.6 | 0.86 | 23,515 | 6,704 |
+| adc_convert | ff_1p32V_125C | 2888 (stopped) | 51.4 | 1.07 | 362,468 | 41,981 |
+| adc_convert | ss_1p08V_m40C | 4840 | 80.9 | 1.00 | 285,687 | 69,968 |
+| adc_convert | tt_1p20V_27C | 4413 | 75.3 | 1.02 | 269,121 | 63,994 |
+| cal_mismatch | ff_1p32V_125C_sample_1 | 812 | 15.8 | 1.17 | 56,188 | 11,982 |
+| cal_mismatch | ff_1p32V_125C_sample_2 | 769 | 14.3 | 1.12 | 53,873 | 11,349 |
+| cal_mismatch | ff_1p32V_125C_sample_3 | 836 | 16.0 | 1.15 | 59,234 | 12,342 |
+| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 (stopped) | 22.3 | 1.04 | 150,458 | 18,726 |
+| cal_mismatch | ss_1p08V_m40C_sample_2 | 1359 | 22.7 | 1.00 | 79,094 | 19,789 |
+| cal_mismatch | ss_1p08V_m40C_sample_3 | 1494 | 24.3 | 0.97 | 86,385 | 21,741 |
+| cal_mismatch | tt_1p20V_27C_sample_1 | 991 | 19.6 | 1.19 | 65,042 | 14,526 |
+| cal_mismatch | tt_1p20V_27C_sample_2 | 956 | 19.2 | 1.20 | 63,074 | 14,015 |
+| cal_mismatch | tt_1p20V_27C_sample_3 | 1020 | 20.3 | 1.20 | 66,602 | 14,980 |
+| adc_step | ff_1p32V_125C | 760 | 10.6 | 0.84 | 36,789 | 11,040 |
+| adc_step | ss_1p08V_m40C | 760 | 12.8 | 1.01 | 42,963 | 11,003 |
+| adc_step | tt_1p20V_27C | 760 | 11.1 | 0.88 | 38,225 | 11,029 |
+| adc_fast | tt_1p20V_27C | 2713 | 55.0 | 1.22 | 205,684 | 39,888 |
+| adc_decide | ff_1p32V_125C | 1150 | 19.3 | 1.01 | 72,253 | 23,233 |
+| adc_decide | ss_1p08V_m40C | 1150 | 22.9 | 1.19 | 83,688 | 23,207 |
+| adc_decide | tt_1p20V_27C | 1150 | 22.3 | 1.16 | 80,522 | 23,226 |
+| adc_mode | ff_1p32V_125C | 460 | 6.3 | 0.82 | 22,188 | 6,705 |
+| adc_mode | ss_1p08V_m40C | 460 | 7.5 | 0.98 | 25,647 | 6,689 |
+| adc_mode | tt_1p20V_27C | 460 | 6.8 | 0.89 | 23,515 | 6,704 |
 
 MOS count of each block of the top level (from adc_step's netlist):
 

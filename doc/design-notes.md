@@ -1049,6 +1049,18 @@ budget. Runs: copies of adc_convert's decks at ss_1p08V_m40C and tt_1p20V_27C fr
 the fresh-clone CI run of 875eafe, cut to 260 ns (205 ns for the driver's inner nodes at ss), saving the
 plates, the top gates, the drivers' gates and the loop's controls (no circuit change).
 
+### The CI run of f335734 (failed)
+
+- **bank_weights at ff ran past its minutes, and one pending key had no space.** What failed: bash .ci/run
+  on a fresh clone of f335734 ended with SIGNOFF FAIL (exit 2): bank_weights at ff_1p32V_125C had not
+  finished after its 4 minutes (it took 3.7 minutes in the CI run of 2ce3746; the whole run was about 6 %
+  slower, on the same iterations), so its rows and the planted fault bank_sel_swap had no value; and the
+  key leotrim:spec:cal_order_move_after_gates, 39 characters, was written without the space before its
+  reason, so the row's error at ss_1p08V_m40C found no pending entry. Cause: the bench's minutes were
+  set from runs at tt and ss only, and the pending line was padded to a fixed width. Fix: minutes = 6
+  (1.5 x 3.7), and the key's space; bank_weights at ff run alone after the fix (development run). Not
+  yet run again in CI.
+
 ## Crossing corners (make crossings)
 
 Runs: `make crossings` (tools/crossings.py: signoff sim of benches/crossings.toml and
