@@ -91,7 +91,10 @@ ff = ff_1p32V_125C. An item whose test is not built yet stands in signoff/pendin
      - At most 40 aF per bottom net outside the MIM; bottom lines under a grounded shield
      - signoff/cdac_array.toml row dr8_coupling (from the extraction)
      - Met: 9.6 aF (signoff run of signoff/cdac_array.toml, CI); the model's needed codes per draw wait
-       for the converter model (pending ``dr8_model_draws``)
+       for the converter model (pending ``dr8_model_draws``); cdac_ratio's largest needed code over 30
+       MIM samples, 6.27 against 6 (doc/crossings.md), takes every lower bank at its unrounded need,
+       which the calibration's whole codes never set, so it overstates the spread (pending
+       ``crossing_needed_code_high_mismatch``)
    * - DR9
      - Simulation time: the main bench times out, CI overruns
      - serious

@@ -16,9 +16,9 @@ stands in signoff/pending with its reason, and CI prints that list.
 State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x
 VDD (within the kit's rated 1.65 V). At the crossing corners (doc/crossings.md, run on the drawn trim)
 the comparator's offset spread at ff and 125 C exceeds what the drawn trim's range covers at 4.5 sigma,
-one front-end device reaches 1.6513 V at ss, 1.32 V, -40 C, the trim's move takes 1.61 ns against 1.5 at
-the same crossing, and two of 30 MIM draws need an MSB bank code above 110. The comparator's offset trim
-is drawn in the CDAC array, so every bench on the array simulates its extraction. The whole ADC starts
+one front-end device reaches 1.6513 V at ss, 1.32 V, -40 C, and the trim's move takes 1.61 ns against
+1.5 at the same crossing. The comparator's offset trim is drawn in the CDAC array, so every bench on
+the array simulates its extraction. The whole ADC starts
 from a power-up under reset, calibrates at every corner (trim 63 and every bank on code 100 without
 mismatch, CAL_ERR low; with mismatch eight of nine cal_mismatch runs within 1 step of the model, and in
 every calibration step of those runs the plates and the trim move only after both top switches are off)
@@ -73,6 +73,9 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 - The main job: `make convert` builds the sequencer and the drawn array and runs the whole ADC at
   typical (reset, calibration, 32 conversions of a 1.8 Vpp sine at 31/64 fs), printing the calibration
   codes, the 32 codes and code_err_lsb (`signoff sim signoff/leotrim.toml adc_convert`).
+  The figures hold with each analog input driven through 50 ohm, VREF and VCM each through 5 ohm with
+  no decoupling on the chip, VDD through 1 ohm, and CLK through 50 ohm with 100 ps edges, as in every
+  whole-ADC bench.
 - The tests: `make test` runs pytest, `signoff run` on every configuration in signoff/
   (signoff/cdac_array.toml, then signoff/leotrim.toml) and prints signoff/pending.
   CI runs `bash .ci/run`, which installs what the tests use and calls `make test`.

@@ -82,10 +82,10 @@ nothing was mended for these runs.
   corners (signoff/pending, sampler_stress): the bootstrap's xm9 gate to drain at ss, the top switch's
   gate to top plate at ff (the held top plate's kick, design review R4).
 - cdac_ratio: needed_code_high_mismatch is 6.27 (sample 1, the p half's MSB) against 6 at every
-  crossing, two of the 30 samples above 6: the MSB's needed code has a sigma of about 0.85 codes over
-  the samples, since each upper capacitor is matched to all those below it with their banks and an
-  error of the lowest group doubles at each of the five. The draws changed when the trim's units were
-  added to the array (the largest was 5.555 before).
+  crossing, two of the 30 samples above 6. cdac_ratio takes every lower bank at its unrounded need,
+  which the calibration never sets (its banks keep whole codes), so its needed codes overstate the
+  spread over mismatch. The draws changed when the trim's units were added to the array (the largest
+  was 5.555 before).
 
 <!-- CROSSINGS BEGIN (tools/crossings.py) -->
 Run: make crossings (tools/crossings.py --jobs 5), development run on the files of commit 26ef17d (the offset trim drawn in the array), 2026-12-25; comp_offset run again at the four crossings after its row was tightened to 3.5 mV; comp_kick, comp_noise, bank_weights and seq_cosim in a second pass on the same files.

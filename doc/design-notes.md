@@ -1085,14 +1085,15 @@ seq_cosim added in a second pass (every row of theirs met at the four crossings)
   more before CLKC at the sign-off corners (trim_loop), so the 1.5 ns budget, not a decision, is missed;
   cause not separated (the trim lines' drivers or the bridge's middle node at -40 C). Pending:
   crossing_trim_move_ss_1p32V_m40C.
-- **Needed bank code over 110 in two of 30 MIM draws (open).** cdac_ratio with 30 samples of the kit's
-  MIM mismatch: the largest needed code is 6.27 (sample 1, the p half's MSB) at each of the four
-  crossings against 6; the MSB's needed code has a sigma of about 0.85 codes (0.43 unit), because each
-  upper capacitor is matched to all those below it with their banks, so an error of the lowest group
-  doubles at each of the five capacitors (sample 1: 2.05, 2.10, 2.34, 2.55, 3.17 units from MSB-4 to
-  MSB). The draws changed when the trim's units were added to the array (the largest was 5.555 on
-  777d17b). The bank's range (0..7) holds 6.27; the converter model's 200 draws will give the share of
-  parts whose search saturates. Pending: crossing_needed_code_high_mismatch.
+- **Needed bank code over 110 in cdac_ratio's mismatch samples (open).** cdac_ratio with 30 samples of
+  the kit's MIM mismatch: the largest needed code is 6.27 (sample 1, the p half's MSB) at each of the
+  four crossings against 6, two of the 30 samples above 6. Cause: cdac_ratio takes every lower bank at
+  its unrounded need, which the calibration never sets (its banks keep whole codes), so its needed codes
+  overstate the spread over mismatch; no fix is built (the bench still chains the unrounded needs). The
+  draws changed when the trim's units were added to the array (the largest was 5.555 on 777d17b). The
+  bank's range (0..7) holds 6.27; the converter model's 200 draws will give the share of parts whose
+  search saturates. Run: make crossings on the files of commit 26ef17d. Pending:
+  crossing_needed_code_high_mismatch.
 - **A track_ctl gate over the kit's 1.65 V at ss, 1.32 V, -40 C (open).** samp_stress: front_end_rated
   1.6513 V: the upper NMOS of the nand2 that makes OFFB (both top switches sensed off) has its drain at
   1.320 V and its source, the stack's inner node, at -0.331 V at 48.41 ns, as tracking begins; the nand3
