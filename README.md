@@ -86,16 +86,16 @@ The table is written by tools/results_table.py from the report of a signoff run;
 first line. "pending" rows are in signoff/pending with their reason.
 
 <!-- RESULTS BEGIN (tools/results_table.py) -->
-Run: bash .ci/run on a fresh clone of commit f335734 with an empty HOME, 2026-12-25 (94 min 58 s on 8 cores; exit 2: signoff/leotrim.toml SIGNOFF FAIL, 66 of 86 spec items: bank_weights at ff_1p32V_125C ran past its 4 minutes, so its row and its planted fault had no value, and the key leotrim:spec:cal_order_move_after_gates lacked the space before its reason in signoff/pending; both mended after the run, not yet run again in CI; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
+Run: bash .ci/run on a fresh clone of commit 8b93f5a with an empty HOME, 2026-12-26 (94 min 7 s on 8 cores; exit 0: signoff/leotrim.toml SIGNOFF OPEN, 68 of 86 spec items, every miss on signoff/pending; signoff/cdac_array.toml: SIGNOFF PASS). Figures per corner from `signoff run signoff/leotrim.toml`; a row with no figure
 was not simulated in that run (see its pending reason); †: read from the bench's own logs of
 that run (the worst of the samples that printed it) where a run left the row without a value
 in values.csv.
 
 | row | limit | unit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | status |
 |---|---|---|---|---|---|---|
-| cal_order_move_after_gates | >= 0.2 | ns | 0.8813 † | 1.32 † | 0.7783 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there with 'timestep too small' at 1.287 us, before CAL_DONE (see whole_adc_time_step); the other eight runs meet it in every calibration step, the first move 0.78 ns or more after the later top gate falls below VCM + 0.2 V (tt samples 1 to 3: 0.916 / 0.935 / 0.881 ns; ss samples 2 and 3: 1.406 / 1.320 ns; ff samples 1 to 3: 0.778 / 0.811 / 0.792 ns; CI run of f335734) |
-| cal_order_samplers_off | <= 0 | ns | 0 † | 0 † | 0 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there before CAL_DONE (see whole_adc_time_step); TRK stays low from RST_N's rise to CAL_DONE in the other eight runs (0 ns; CI run of f335734) |
-| cal_order_checked | <= 0 |  | 0 † | 0 † | 0 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there before CAL_DONE (see whole_adc_time_step); in the other eight runs every comparison's step was checked (0; 56 to 62 steps a run; CI run of f335734) |
+| cal_order_move_after_gates | >= 0.2 | ns | 0.8813 † | 1.32 † | 0.7783 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there with 'timestep too small' at 1.287 us, before CAL_DONE (see whole_adc_time_step); the other eight runs meet it in every calibration step, the first move 0.78 ns or more after the later top gate falls below VCM + 0.2 V (tt samples 1 to 3: 0.916 / 0.935 / 0.881 ns; ss samples 2 and 3: 1.406 / 1.320 ns; ff samples 1 to 3: 0.778 / 0.811 / 0.792 ns; CI runs of f335734 and 8b93f5a) |
+| cal_order_samplers_off | <= 0 | ns | 0 † | 0 † | 0 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there before CAL_DONE (see whole_adc_time_step); TRK stays low from RST_N's rise to CAL_DONE in the other eight runs (0 ns; CI runs of f335734 and 8b93f5a) |
+| cal_order_checked | <= 0 |  | 0 † | 0 † | 0 † | pending: not measured at ss_1p08V_m40C: cal_mismatch's sample 1 stops there before CAL_DONE (see whole_adc_time_step); in the other eight runs every comparison's step was checked (0; 56 to 62 steps a run; CI runs of f335734 and 8b93f5a) |
 | convert_cal_err | <= 0 |  | 0 † | 0 † |  | pending: not measured at ff: adc_convert stopped at 2.888 us there (see main_every_corner), after a calibration that ended with CAL_ERR low (CALSEQ lines of its log); met at tt and ss |
 | convert_count | >= 32 |  | 32 † | 32 † |  | pending: not measured at ff: adc_convert stopped at 2.888 us there after 18 of its 32 conversions (see main_every_corner); 32 at tt and ss, where the run ends by count |
 | fast_count | >= 32 |  | 32 |  |  | met |
@@ -105,8 +105,8 @@ in values.csv.
 | mode_count | >= 2 |  | 3 | 3 | 3 | met |
 | wrong_decisions | <= 0 |  | 0 | 0 | 0 | met |
 | decide_count | >= 9 |  | 9 | 9 | 9 | met |
-| bank_weights | <= 0.25 | units | 0.04736 † | 0.04243 † |  | error |
-| bank_weights_measured | >= 1 |  | 1 † | 1 † |  | error |
+| bank_weights | <= 0.25 | units | 0.04736 | 0.04243 | 0.05331 | met |
+| bank_weights_measured | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_codes | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_steps | >= 1 |  | 1 | 1 | 1 | met |
 | sequencer_cosim_reset | >= 1 |  | 1 | 1 | 1 | met |
@@ -201,32 +201,32 @@ includes ngspice's retries at the failing point, so its s per ns reads high. cal
 CAL_DONE) gives the calibration's cost, adc_step (CAL_SKIP) the conversions'.
 
 <!-- SIMTIME BEGIN (tools/sim_time_table.py) -->
-Run: bash .ci/run on a fresh clone of commit f335734 with an empty HOME, 2026-12-25 (94 min 58 s on 8 cores; exit 2: signoff/leotrim.toml SIGNOFF FAIL, 66 of 86 spec items: bank_weights at ff_1p32V_125C ran past its 4 minutes, so its row and its planted fault had no value, and the key leotrim:spec:cal_order_move_after_gates lacked the space before its reason in signoff/pending; both mended after the run, not yet run again in CI; signoff/cdac_array.toml: SIGNOFF PASS). Transient analysis time from each run's ngspice log, one thread a run.
+Run: bash .ci/run on a fresh clone of commit 8b93f5a with an empty HOME, 2026-12-26 (94 min 7 s on 8 cores; exit 0: signoff/leotrim.toml SIGNOFF OPEN, 68 of 86 spec items, every miss on signoff/pending; signoff/cdac_array.toml: SIGNOFF PASS). Transient analysis time from each run's ngspice log, one thread a run.
 
 | bench | corner | simulated ns | minutes | s per ns | iterations | time points |
 |---|---|---|---|---|---|---|
-| adc_convert | ff_1p32V_125C | 2888 (stopped) | 51.4 | 1.07 | 362,468 | 41,981 |
-| adc_convert | ss_1p08V_m40C | 4840 | 80.9 | 1.00 | 285,687 | 69,968 |
-| adc_convert | tt_1p20V_27C | 4413 | 75.3 | 1.02 | 269,121 | 63,994 |
-| cal_mismatch | ff_1p32V_125C_sample_1 | 812 | 15.8 | 1.17 | 56,188 | 11,982 |
-| cal_mismatch | ff_1p32V_125C_sample_2 | 769 | 14.3 | 1.12 | 53,873 | 11,349 |
-| cal_mismatch | ff_1p32V_125C_sample_3 | 836 | 16.0 | 1.15 | 59,234 | 12,342 |
-| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 (stopped) | 22.3 | 1.04 | 150,458 | 18,726 |
-| cal_mismatch | ss_1p08V_m40C_sample_2 | 1359 | 22.7 | 1.00 | 79,094 | 19,789 |
-| cal_mismatch | ss_1p08V_m40C_sample_3 | 1494 | 24.3 | 0.97 | 86,385 | 21,741 |
-| cal_mismatch | tt_1p20V_27C_sample_1 | 991 | 19.6 | 1.19 | 65,042 | 14,526 |
-| cal_mismatch | tt_1p20V_27C_sample_2 | 956 | 19.2 | 1.20 | 63,074 | 14,015 |
-| cal_mismatch | tt_1p20V_27C_sample_3 | 1020 | 20.3 | 1.20 | 66,602 | 14,980 |
-| adc_step | ff_1p32V_125C | 760 | 10.6 | 0.84 | 36,789 | 11,040 |
-| adc_step | ss_1p08V_m40C | 760 | 12.8 | 1.01 | 42,963 | 11,003 |
-| adc_step | tt_1p20V_27C | 760 | 11.1 | 0.88 | 38,225 | 11,029 |
+| adc_convert | ff_1p32V_125C | 2888 (stopped) | 50.8 | 1.06 | 362,468 | 41,981 |
+| adc_convert | ss_1p08V_m40C | 4840 | 77.9 | 0.97 | 285,687 | 69,968 |
+| adc_convert | tt_1p20V_27C | 4413 | 73.6 | 1.00 | 269,121 | 63,994 |
+| cal_mismatch | ff_1p32V_125C_sample_1 | 812 | 15.4 | 1.14 | 56,188 | 11,982 |
+| cal_mismatch | ff_1p32V_125C_sample_2 | 769 | 14.4 | 1.12 | 53,873 | 11,349 |
+| cal_mismatch | ff_1p32V_125C_sample_3 | 836 | 15.6 | 1.12 | 59,234 | 12,342 |
+| cal_mismatch | ss_1p08V_m40C_sample_1 | 1287 (stopped) | 21.0 | 0.98 | 150,458 | 18,726 |
+| cal_mismatch | ss_1p08V_m40C_sample_2 | 1359 | 22.0 | 0.97 | 79,094 | 19,789 |
+| cal_mismatch | ss_1p08V_m40C_sample_3 | 1494 | 23.8 | 0.96 | 86,385 | 21,741 |
+| cal_mismatch | tt_1p20V_27C_sample_1 | 991 | 18.5 | 1.12 | 65,042 | 14,526 |
+| cal_mismatch | tt_1p20V_27C_sample_2 | 956 | 18.3 | 1.15 | 63,074 | 14,015 |
+| cal_mismatch | tt_1p20V_27C_sample_3 | 1020 | 18.3 | 1.08 | 66,602 | 14,980 |
+| adc_step | ff_1p32V_125C | 760 | 10.9 | 0.86 | 36,789 | 11,040 |
+| adc_step | ss_1p08V_m40C | 760 | 12.5 | 0.99 | 42,963 | 11,003 |
+| adc_step | tt_1p20V_27C | 760 | 11.2 | 0.88 | 38,225 | 11,029 |
 | adc_fast | tt_1p20V_27C | 2713 | 55.0 | 1.22 | 205,684 | 39,888 |
-| adc_decide | ff_1p32V_125C | 1150 | 19.3 | 1.01 | 72,253 | 23,233 |
-| adc_decide | ss_1p08V_m40C | 1150 | 22.9 | 1.19 | 83,688 | 23,207 |
-| adc_decide | tt_1p20V_27C | 1150 | 22.3 | 1.16 | 80,522 | 23,226 |
-| adc_mode | ff_1p32V_125C | 460 | 6.3 | 0.82 | 22,188 | 6,705 |
-| adc_mode | ss_1p08V_m40C | 460 | 7.5 | 0.98 | 25,647 | 6,689 |
-| adc_mode | tt_1p20V_27C | 460 | 6.8 | 0.89 | 23,515 | 6,704 |
+| adc_decide | ff_1p32V_125C | 1150 | 20.1 | 1.05 | 72,253 | 23,233 |
+| adc_decide | ss_1p08V_m40C | 1150 | 23.1 | 1.21 | 83,688 | 23,207 |
+| adc_decide | tt_1p20V_27C | 1150 | 22.2 | 1.16 | 80,522 | 23,226 |
+| adc_mode | ff_1p32V_125C | 460 | 6.5 | 0.85 | 22,188 | 6,705 |
+| adc_mode | ss_1p08V_m40C | 460 | 7.3 | 0.95 | 25,647 | 6,689 |
+| adc_mode | tt_1p20V_27C | 460 | 6.6 | 0.87 | 23,515 | 6,704 |
 
 MOS count of each block of the top level (from adc_step's netlist):
 

@@ -1058,8 +1058,9 @@ plates, the top gates, the drivers' gates and the loop's controls (no circuit ch
   key leotrim:spec:cal_order_move_after_gates, 39 characters, was written without the space before its
   reason, so the row's error at ss_1p08V_m40C found no pending entry. Cause: the bench's minutes were
   set from runs at tt and ss only, and the pending line was padded to a fixed width. Fix: minutes = 6
-  (1.5 x 3.7), and the key's space; bank_weights at ff run alone after the fix (development run). Not
-  yet run again in CI.
+  (1.5 x 3.7), and the key's space; bank_weights at ff run alone after the fix (development run). In the
+  fresh-clone CI run of 8b93f5a (94 min 7 s, exit 0) bank_weights at ff met its row (0.0533 units) about
+  4.4 minutes after its deck was written, and the key's pending entry was found.
 
 ## Crossing corners (make crossings)
 
