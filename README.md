@@ -13,22 +13,22 @@ ngspice through d_cosim with Verilator. The table of results below lists every r
 and of the project, its figure at each corner and the run that made it; what is not met or not built yet
 stands in signoff/pending with its reason, and CI prints that list.
 
-State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x
-VDD (within the kit's rated 1.65 V). At the crossing corners (doc/crossings.md, run on the drawn trim)
-the comparator's offset spread at ff and 125 C exceeds what the drawn trim's range covers at 4.5 sigma,
-one front-end device reaches 1.6513 V at ss, 1.32 V, -40 C, and the trim's move takes 1.61 ns against
-1.5 at the same crossing. The comparator's offset trim is drawn in the CDAC array, so every bench on
-the array simulates its extraction. The whole ADC starts
-from a power-up under reset, calibrates at every corner (trim 63 and every bank on code 100 without
-mismatch, CAL_ERR low; with mismatch eight of nine cal_mismatch runs within 1 step of the model, and in
-every calibration step of those runs the plates and the trim move only after both top switches are off)
-and converts: adc_convert meets main_typical at tt (0.577 LSB, 217.9 uW) and holds 1.008 LSB at ss, but
-at ff ngspice 45 stops it with 'timestep too small' after 18 conversions, and it stops one cal_mismatch
-run (design notes, section SAR loop, top level and whole-ADC benches; signoff/pending,
-whole_adc_time_step). adc_fast converts at 20 MS/s but misses the stretch row (79 LSB: a conversion
-takes 49.5 ns from CLK's edge, which leaves about 0.45 ns of the 50 ns period to track). A simulated ns of
-the whole ADC costs more than the 0.5 s of wall time of the budget, a calibration step takes 23.4 ns at ss
-against the plan's 12, and CI takes longer than its 75 minutes (signoff/pending).
+State: the blocks meet their own rows at the three corners, except the sampler's stress against 1.0 x VDD
+(within the kit's rated 1.65 V). At the crossing corners (doc/crossings.md, run on the drawn trim) the
+comparator's offset spread at ff and 125 C exceeds what the drawn trim's range covers at 4.5 sigma, one
+front-end device reaches 1.6513 V at ss, 1.32 V, -40 C, and the trim's move takes 1.61 ns against 1.5 at
+the same crossing. The comparator's offset trim is drawn in the CDAC array, so every bench on the array
+simulates its extraction. The whole ADC starts from a power-up under reset, calibrates at every corner
+(trim 63 and every bank on code 100 without mismatch, CAL_ERR low; with mismatch eight of nine
+cal_mismatch runs within 1 step of the model, and in every calibration step of those runs the plates and
+the trim move only after both top switches are off) and converts: adc_convert meets main_typical at tt
+(0.577 LSB, 217.9 uW) and holds 1.008 LSB at ss, but at ff ngspice 45 stops it with 'timestep too small'
+after 18 conversions, and it stops one cal_mismatch run (design notes, section SAR loop, top level and
+whole-ADC benches; signoff/pending, whole_adc_time_step). adc_fast converts at 20 MS/s but misses the
+stretch row (79 LSB: a conversion takes 49.5 ns from CLK's edge, which leaves about 0.45 ns of the 50 ns
+period to track). A simulated ns of the whole ADC costs more than the 0.5 s of wall time of the budget, a
+calibration step takes 23.4 ns at ss against the plan's 12, and CI takes longer than its 75 minutes
+(signoff/pending).
 
 ## Block diagram
 
